@@ -9,7 +9,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIGURATIONS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := $(basename $(notdir $(wildcard benches/*.sp)))
 
-.PHONY: all netlists typeset typical tests signoff pending check crossings clean
+.PHONY: all netlists typical tests signoff pending check crossings clean
 
 all: typical
 
@@ -24,10 +24,6 @@ build/netlist/%.spice: xschem/%.sch xschem/%.sym
 		--tcl 'set top_is_subckt 1; set undo_type memory' -o build/netlist $< > build/netlist/$*.log 2>&1 \
 		|| { cat build/netlist/$*.log; exit 1; }
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist: $@ has no .subckt $*"; exit 1; }
-
-# Typed-out schematics, built again for the rebuilt check
-typeset:
-	@tclsh xschem/type_schematics.tcl build/typeset
 
 # Typical corner, one bench after another, then its results table
 typical: netlists
@@ -45,7 +41,7 @@ tests:
 	tclsh tests/all.tcl
 
 # Sign-off of every configuration
-signoff: netlists typeset
+signoff: netlists
 	@for configuration in $(CONFIGURATIONS); do \
 		echo "signoff: $$configuration"; \
 		signoff run $$configuration; \
@@ -59,9 +55,10 @@ check: netlists tests signoff pending
 
 # Crossings and design-review cases, outside CI
 CROSSING_BENCHES := bias_startup ea_noise accuracy loadstep psrr
-CROSSING_CORNERS := ss_cold_low fs_cold_low sf_cold_low ff_hot_low ff_cold_high ss_passives_low ff_passives_high
+CROSSING_CORNERS := ss_cold_low fs_cold_low sf_cold_low ff_hot_low ff_cold_high ss_room_low sf_room_low \
+	ss_hot_low sf_hot_low ss_passives_low sf_passives_low ff_passives_high fs_passives_high
 CASES := dr1_dr5_headroom dr7_precharged_filter dr7_vin_dip dr8_bias_off dr9_vsense_open
-CASE_CORNERS := tt ss_cold_low ff_passives_high
+CASE_CORNERS := tt ss_cold_low sf_cold_low ff_passives_high
 
 CROSSING_RUNS := $(foreach bench,$(CROSSING_BENCHES),$(CROSSING_CORNERS:%=$(bench)@%)) \
 	$(foreach case,$(CASES),$(CASE_CORNERS:%=$(case)@%))

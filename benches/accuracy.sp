@@ -18,13 +18,13 @@ xdut vin 0 vref vout vout bohea_rail
 Iload vout 0 0
 
 * copy of the mirror resistors
-* l=30 as in the amplifier; 0.1 V across it gives its resistance.
+* l=62 as in the amplifier; 0.1 V across it gives its resistance.
 Vcopy copy 0 0.1
-XRcopy copy 0 0 sky130_fd_pr__res_high_po_0p69 l=30
+XRcopy copy 0 0 sky130_fd_pr__res_high_po_0p69 l=62
 
 .control
 set num_threads=1
-save v(vin) v(vout) v(vref) v(xdut.xea.s3) v(xdut.xea.s4) i(vcopy)
+save v(vin) v(vout) v(vref) v(xdut.xea.diode_source) v(xdut.xea.output_source) v(xdut.xea.fold) v(xdut.xea.tail) i(vcopy)
 echo "accuracy: DC sweep of the load, 0 mA and 5 mA"
 let points = 0
 dc Iload 0 5m 5m
@@ -39,13 +39,20 @@ end
 
 * tail current and error
 * The tail is both mirror halves' resistor drops over the copy's resistance.
-let tail = (2 * v(vin) - v(xdut.xea.s3) - v(xdut.xea.s4)) * -i(vcopy) / 0.1
+let tail = (2 * v(vin) - v(xdut.xea.diode_source) - v(xdut.xea.output_source)) * -i(vcopy) / 0.1
 let error = v(vout) - v(vref)
 let tail_0ma_ua = tail[0] * 1e6
 let tail_5ma_ua = tail[1] * 1e6
 let error_0ma_mv = error[0] * 1e3
 let error_5ma_mv = error[1] * 1e3
 print tail_0ma_ua tail_5ma_ua error_0ma_mv error_5ma_mv
+
+* ref device headroom at both points
+* The folding node less the tail (Design review of the first cut, finding NR1).
+let vds_ref = v(xdut.xea.fold) - v(xdut.xea.tail)
+let vds_ref_0ma_mv = vds_ref[0] * 1e3
+let vds_ref_5ma_mv = vds_ref[1] * 1e3
+print vds_ref_0ma_mv vds_ref_5ma_mv
 
 * operating-point guard
 * Check each point's tail, since a DC point can land in the zero-current

@@ -23,9 +23,10 @@ XMbleed bleed_drain vbn 0 0 sky130_fd_pr__nfet_01v8 L=1 W=880 nf=1 ad=255.2 as=2
 Vbleed bleed_drain 0 1.2
 
 * rest of the vbn load
-* 4.2 pF, 46 um square: with the saturated replicas' 4.8 pF it makes the 9 pF
-* of mirror gates, small sinks and wiring on vbn in the regulator.
-XCgate vbn 0 sky130_fd_pr__cap_mim_m3_1 W=46 L=46 MF=1 m=1
+* 4.8 pF, 49 um square: with the saturated replicas' 4.8 pF it makes about
+* 9.6 pF of mirror gates, reference branches, small sinks and wiring on vbn in
+* the regulator.
+XCgate vbn 0 sky130_fd_pr__cap_mim_m3_1 W=49 L=49 MF=1 m=1
 
 .control
 set num_threads=1

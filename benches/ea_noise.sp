@@ -33,21 +33,32 @@ Vgate_sense gate gate_ground dc 0
 Cgate_ground gate_ground 0 0
 
 * Copy of the mirror resistor
-* l=30 as in the amplifier; the mirror currents are the drops across the
+* l=62 as in the amplifier; the mirror currents are the drops across the
 * mirror resistors over its resistance, read at 0.1 V.
 Vresistor resistor_top 0 dc 0.1
-xresistor resistor_top 0 0 sky130_fd_pr__res_high_po_0p69 l=30
+xresistor resistor_top 0 0 sky130_fd_pr__res_high_po_0p69 l=62
+
+* Copy of the standing source and sink resistors
+* l=80 as in the amplifier, read at 0.1 V the same way.
+Vstanding_resistor standing_top 0 dc 0.1
+xstanding_resistor standing_top 0 0 sky130_fd_pr__res_high_po_0p35 l=80
+
+* Current into the bias line
+* Off until the bias run. It moves vbn, and through their common reference
+* branch the standing source and the sink.
+Ibias_inject 0 vbn dc 0 ac 0
 
 .control
 set num_threads=1
-save v(vin) v(fb) v(gate) v(xea.s3) v(xea.s4) i(vresistor)
+save v(vin) v(fb) v(gate) v(xea.diode_source) v(xea.output_source) i(vresistor) i(vstanding_resistor)
 
 * Operating point guard
 * Void the run on a dead bias (Design review of the architecture, finding DR8).
 echo "ea_noise: operating point"
 op
 let resistor_ohm = 0.1 / abs(i(vresistor))
-let tail_ua = 1e6 * (2 * v(vin) - v(xea.s3) - v(xea.s4)) / resistor_ohm
+let standing_ohm = 0.1 / abs(i(vstanding_resistor))
+let tail_ua = 1e6 * (2 * v(vin) - v(xea.diode_source) - v(xea.output_source)) / resistor_ohm
 let offset_mv = 1e3 * (v(gate) - v(fb))
 print tail_ua offset_mv
 if tail_ua < 1
@@ -125,14 +136,14 @@ print white_nv flicker_corner_khz
 * Pair and mirror gm at 1 kHz
 * With gate shorted, gm1 is the short's current per volt at fb, one input
 * device's gm. gm3 is the diode's current, read across its resistor, per volt
-* from vin to mir, with no other load on mir in it.
+* from vin to mirror, with no other load on mirror in it.
 alter cgate_ground 1
-save v(vin) v(fb) v(xea.mir) v(xea.s3) i(vgate_sense)
+save v(vin) v(fb) v(xea.mirror) v(xea.diode_source) i(vgate_sense)
 echo "ea_noise: AC run with gate shorted"
 ac lin 1 1k 1k
 let gm1 = real(i(vgate_sense) / v(fb))
-let mirror_current = (v(vin) - v(xea.s3)) / op1.resistor_ohm
-let gm3 = real(mirror_current / (v(vin) - v(xea.mir)))
+let mirror_current = (v(vin) - v(xea.diode_source)) / op1.resistor_ohm
+let gm3 = real(mirror_current / (v(vin) - v(xea.mirror)))
 if gm1 <= 0
   echo "ea_noise: error, no pair transconductance"
   quit 1
@@ -143,8 +154,40 @@ if gm3 <= 0
 end
 let gm1_us = 1e6 * gm1
 let gm3_us = 1e6 * gm3
-let gm_ratio = gm3 / gm1
-print gm1_us gm3_us gm_ratio
+* Carry both over as variables, since the next AC run opens a new plot.
+set gm1_value = "$&gm1_us"
+set gm3_value = "$&gm3_us"
+
+* Standing source and sink gm at 1 kHz
+* With fb held, drive vbn. Each device's current is the drop across its
+* resistor over the copy's resistance, per volt from its rail to its gate.
+alter vfb_source acmag=0
+alter ibias_inject acmag=1
+save v(vin) v(xea.standing_bias) v(xea.standing_source) v(xea.sink_bias) v(xea.sink_source)
+echo "ea_noise: AC run with the bias line driven"
+ac lin 1 1k 1k
+let standing_current = (v(vin) - v(xea.standing_source)) / op1.standing_ohm
+let gm_standing = real(standing_current / (v(vin) - v(xea.standing_bias)))
+let sink_current = v(xea.sink_source) / op1.standing_ohm
+let gm_sink = real(sink_current / v(xea.sink_bias))
+if gm_standing <= 0
+  echo "ea_noise: error, no standing source transconductance"
+  quit 1
+end
+if gm_sink <= 0
+  echo "ea_noise: error, no sink transconductance"
+  quit 1
+end
+
+* Load gm over the pair's
+* Both mirror devices count against both input devices, and the standing
+* source and the sink, one each, against the two input devices.
+let gm1_us = $gm1_value
+let gm3_us = $gm3_value
+let gm_standing_us = 1e6 * gm_standing
+let gm_sink_us = 1e6 * gm_sink
+let gm_ratio = (gm3_us + (gm_standing_us + gm_sink_us) / 2) / gm1_us
+print gm1_us gm3_us gm_standing_us gm_sink_us gm_ratio
 .endc
 
 .end

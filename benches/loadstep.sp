@@ -25,20 +25,20 @@ Iload vout 0 pwl(0 0.5m 5u 0.5m 6u 5m 35u 5m 36u 0.5m)
 Cload vout 0 {cload}
 
 * copy of the mirror resistors
-* l=30 as in the amplifier; 0.1 V across it gives its resistance.
+* l=62 as in the amplifier; 0.1 V across it gives its resistance.
 Vcopy copy 0 0.1
-XRcopy copy 0 0 sky130_fd_pr__res_high_po_0p69 l=30
+XRcopy copy 0 0 sky130_fd_pr__res_high_po_0p69 l=62
 
 .control
 set num_threads=1
-save v(vin) v(vout) v(vref) v(xdut.xea.s3) v(xdut.xea.s4) i(vcopy)
+save v(vin) v(vout) v(vref) v(xdut.xea.diode_source) v(xdut.xea.output_source) i(vcopy)
 echo "loadstep: 65 us transient from the 0.5 mA operating point"
 tran 10n 65u
 
 * tail current and offset
 * The tail is both mirror halves' resistor drops over the copy's resistance.
 * A failed measure keeps the value set before it, which fails the guard.
-let tail = (2 * v(vin) - v(xdut.xea.s3) - v(xdut.xea.s4)) * -i(vcopy) / 0.1
+let tail = (2 * v(vin) - v(xdut.xea.diode_source) - v(xdut.xea.output_source)) * -i(vcopy) / 0.1
 let offset = v(vout) - v(vref)
 let tail_op = 0
 let offset_op = 1

@@ -20,14 +20,14 @@ xdut vin 0 vref vout vout bohea_rail
 Iload vout 0 dc {iload}
 
 * Copy of the mirror resistor
-* l=30 as in the amplifier; the tail is the drop across both mirror resistors
+* l=62 as in the amplifier; the tail is the drop across both mirror resistors
 * over its resistance, read at 0.1 V.
 Vresistor resistor_top 0 dc 0.1
-xresistor resistor_top 0 0 sky130_fd_pr__res_high_po_0p69 l=30
+xresistor resistor_top 0 0 sky130_fd_pr__res_high_po_0p69 l=62
 
 .control
 set num_threads=1
-save v(vin) v(vref) v(vout) v(xdut.xea.s3) v(xdut.xea.s4) i(vresistor)
+save v(vin) v(vref) v(vout) v(xdut.xea.diode_source) v(xdut.xea.output_source) i(vresistor)
 
 * Operating point guard
 * Void the run on a dead bias, which reads as a quiet output (Design review of
@@ -35,7 +35,7 @@ save v(vin) v(vref) v(vout) v(xdut.xea.s3) v(xdut.xea.s4) i(vresistor)
 echo "noise: operating point at 5 mA"
 op
 let resistor_ohm = 0.1 / abs(i(vresistor))
-let tail_ua = 1e6 * (2 * v(vin) - v(xdut.xea.s3) - v(xdut.xea.s4)) / resistor_ohm
+let tail_ua = 1e6 * (2 * v(vin) - v(xdut.xea.diode_source) - v(xdut.xea.output_source)) / resistor_ohm
 let offset_mv = 1e3 * (v(vout) - v(vref))
 print tail_ua offset_mv
 if tail_ua < 1

@@ -19,14 +19,14 @@ xdut vin 0 vref vout vout bohea_rail
 Iload vout 0 dc {iload}
 
 * Copy of the mirror resistor
-* l=30 as in the amplifier; the tail is the drop across both mirror resistors
+* l=62 as in the amplifier; the tail is the drop across both mirror resistors
 * over its resistance, read at 0.1 V.
 Vresistor resistor_top 0 dc 0.1
-xresistor resistor_top 0 0 sky130_fd_pr__res_high_po_0p69 l=30
+xresistor resistor_top 0 0 sky130_fd_pr__res_high_po_0p69 l=62
 
 .control
 set num_threads=1
-save v(vin) v(vref) v(vout) v(xdut.xea.s3) v(xdut.xea.s4) i(vresistor)
+save v(vin) v(vref) v(vout) v(xdut.xea.diode_source) v(xdut.xea.output_source) v(xdut.xea.fold) v(xdut.xea.tail) i(vresistor)
 
 * Operating point guard
 * Void the run on a dead bias, which reads as high rejection (Design review of
@@ -34,7 +34,7 @@ save v(vin) v(vref) v(vout) v(xdut.xea.s3) v(xdut.xea.s4) i(vresistor)
 echo "psrr: operating point at 5 mA"
 op
 let resistor_ohm = 0.1 / abs(i(vresistor))
-let tail_ua = 1e6 * (2 * v(vin) - v(xdut.xea.s3) - v(xdut.xea.s4)) / resistor_ohm
+let tail_ua = 1e6 * (2 * v(vin) - v(xdut.xea.diode_source) - v(xdut.xea.output_source)) / resistor_ohm
 let offset_mv = 1e3 * (v(vout) - v(vref))
 print tail_ua offset_mv
 if tail_ua < 1
@@ -45,6 +45,12 @@ if abs(offset_mv) > 50
   echo "psrr: error, output more than 50 mV from the reference"
   quit 1
 end
+
+* Ref device headroom
+* The folding node less the tail, which must stay above 0.3 V (Design review
+* of the first cut, finding NR1).
+let vds_ref_mv = 1e3 * (v(xdut.xea.fold) - v(xdut.xea.tail))
+print vds_ref_mv
 
 * Input to output at 10 kHz
 * Take the input at the vin pin, after the source impedance.

@@ -26,21 +26,21 @@ Iload vout 0 dc {iload}
 Cload vout 0 {cload}
 
 * Copy of the mirror resistor
-* l=30 as in the amplifier; the tail is the drop across both mirror resistors
+* l=62 as in the amplifier; the tail is the drop across both mirror resistors
 * over its resistance, read at 0.1 V.
 Vresistor resistor_top 0 dc 0.1
-xresistor resistor_top 0 0 sky130_fd_pr__res_high_po_0p69 l=30
+xresistor resistor_top 0 0 sky130_fd_pr__res_high_po_0p69 l=62
 
 .control
 set num_threads=1
-save v(vin) v(vref) v(vout) v(xdut.xea.s3) v(xdut.xea.s4) i(vresistor) i(vprobe)
+save v(vin) v(vref) v(vout) v(xdut.xea.diode_source) v(xdut.xea.output_source) i(vresistor) i(vprobe)
 
 * Operating point guard
 * Void the run on a dead bias (Design review of the architecture, finding DR8).
 echo "stability: operating point"
 op
 let resistor_ohm = 0.1 / abs(i(vresistor))
-let tail_ua = 1e6 * (2 * v(vin) - v(xdut.xea.s3) - v(xdut.xea.s4)) / resistor_ohm
+let tail_ua = 1e6 * (2 * v(vin) - v(xdut.xea.diode_source) - v(xdut.xea.output_source)) / resistor_ohm
 let offset_mv = 1e3 * (v(vout) - v(vref))
 print tail_ua offset_mv
 if tail_ua < 1

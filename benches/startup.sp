@@ -2,13 +2,18 @@ Start-up on a 10 us input ramp, then 0 to 5 mA
 
 .include spice/bohea_rail.spice
 
+.param precharge=0
+
 * input ramp and its impedance
 Vsupply supply 0 pwl(0 0 10u {vdd})
 Rsupply supply supply_wire 1
 Lsupply supply_wire vin 1n
 
-* reference ramping with the input
-Vreference reference 0 pwl(0 0 10u {vref})
+* reference ramping with the input, or already up
+* With precharge=1 vref is at its value from the start, so the initial
+* operating point charges the filter before vin ramps (Design review of the
+* first cut, finding R2).
+Vreference reference 0 pwl(0 {precharge * vref} 10u {vref})
 Rreference reference vref 10k
 
 * regulator, vsense at the load
@@ -18,20 +23,20 @@ xdut vin 0 vref vout vout bohea_rail
 Iload vout 0 pwl(0 0 2m 0 2.001m 5m)
 
 * copy of the mirror resistors
-* l=30 as in the amplifier; 0.1 V across it gives its resistance.
+* l=62 as in the amplifier; 0.1 V across it gives its resistance.
 Vcopy copy 0 0.1
-XRcopy copy 0 0 sky130_fd_pr__res_high_po_0p69 l=30
+XRcopy copy 0 0 sky130_fd_pr__res_high_po_0p69 l=62
 
 .control
 set num_threads=1
-save v(vin) v(vout) v(vref) v(xdut.xea.s3) v(xdut.xea.s4) i(vcopy)
+save v(vin) v(vout) v(vref) v(xdut.xea.diode_source) v(xdut.xea.output_source) i(vcopy)
 echo "startup: 2.5 ms transient on a 10 us input ramp"
 tran 1u 2.5m
 
 * guard figures at both loads
 * The tail is both mirror halves' resistor drops over the copy's resistance.
 * A failed measure keeps the value set before it, which fails the guard.
-let tail = (2 * v(vin) - v(xdut.xea.s3) - v(xdut.xea.s4)) * -i(vcopy) / 0.1
+let tail = (2 * v(vin) - v(xdut.xea.diode_source) - v(xdut.xea.output_source)) * -i(vcopy) / 0.1
 let offset = v(vout) - v(vref)
 let tail_no_load = 0
 let tail_full_load = 0

@@ -1,9 +1,9 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it. They worked concrete cases through it by hand and reported only faults they could show. A second review of the plan added SR1 and SR2. Findings N1 to N3 were found later, in the first-cut simulations, and changed the plan.
+The plan was reviewed before design work by reviewers who had no part in it. They worked concrete cases through it by hand and reported only faults they could show. A second review of the plan added SR1 and SR2. Findings N1 to N3 were found later, in the first-cut simulations, and changed the plan. The first cut was then reviewed as netlists over the five corners (R1 to R3), with the plan's next steps (NR1 to NR5), and the folded output branch that R1 called for was reviewed before it was built (FR1 to FR4).
 
-Each result below comes from ``signoff run signoff/bohea_rail.toml`` on the schematic (no layout is extracted yet), or from the named case in ``tests/cases`` run by ``make crossings``. tt is 1.8 V and 27 C, slow_cold is ss at 1.6 V and -40 C with high passives, fast_hot is ff at 1.98 V and 125 C with low passives.
+Each result below comes from ``signoff run signoff/bohea_rail.toml`` on the schematic of the folded amplifier (no layout is extracted yet), or from the named case in ``tests/cases`` run by ``make crossings``, and says which. The corners are tt (1.8 V, 27 C), slow_cold (ss, 1.6 V, -40 C, high passives), fast_hot (ff, 1.98 V, 125 C, low passives), sf_cold (sf, 1.6 V, -40 C, high passives) and fs_hot (fs, 1.98 V, 125 C, low passives).
 
 .. list-table::
    :header-rows: 1
@@ -18,62 +18,62 @@ Each result below comes from ``signoff run signoff/bohea_rail.toml`` on the sche
      - A pfet_01v8 mirror load has no headroom at slow_cold, so the fb device enters triode.
      - blocks regulation
      - pfet_01v8_lvt mirror and bias pfets, with res_high_po source degeneration; headroom counts body effect.
-     - dr1_dr5_headroom at ss_cold_low: fb device Vds 292 mV, budget 180 mV. Met. startup and accuracy met at slow_cold.
+     - dr1_dr5_headroom at ss_cold_low and sf_cold_low (make crossings): fb device Vds 274 and 187 mV, budget 180 mV. Met. startup and accuracy met at slow_cold and sf_cold.
    * - DR2
      - A 400 um^2 input device puts the 1/f corner at 30 to 40 kHz.
      - blocks ea_flicker_corner
-     - Input devices of 200/10 (2000 um^2), mirror of 16 um^2 in lvt.
-     - ea_noise: 3.9 to 5.8 kHz, limit 10 kHz. Met.
+     - Input devices of 200/10 (2000 um^2), mirror of 15 um^2 in lvt (25/0.6).
+     - ea_noise: 3.9 to 7.7 kHz, worst at slow_cold, limit 10 kHz. Met at the five corners; the crossings at 1.6 V and 125 C miss in the buffer bench (NR2).
    * - DR3
      - gm3/gm1 rises to 0.33 to 0.36 at fast_hot.
      - blocks ea_gm_ratio
      - Source degeneration of the mirror, 0.27 at tt.
-     - ea_noise: 0.263 to 0.296, worst at slow_cold, not at fast_hot as predicted. Met.
+     - ea_noise, now with the standing source and sink counted (FR1): 0.248 to 0.275, worst at sf_cold. Met.
    * - DR4
      - gm1 is about 122 uS at slow_cold, so PSRR misses the stretch row there.
      - costs margin
      - gm1 budget of 135 uS at tt.
-     - ea_noise: gm1 134.5 uS at tt, 115 uS at slow_cold. psrr 44.6 dB at tt, so the 46 dB stretch row misses at tt too.
+     - ea_noise: gm1 126.5 uS at tt, 104.2 uS at slow_cold, 102.9 uS at sf_cold. psrr 44.2 dB at tt, so the 46 dB stretch row misses at tt too.
    * - DR5
      - At slow_cold the pass device is subthreshold at the plan's Vsg, and a gate pulled down to the tail takes the ref device out of saturation.
      - blocks regulation at slow_cold
-     - Pass device sized at slow_cold: 5 mm at L = 0.18 um (see N1).
-     - dr1_dr5_headroom at ss_cold_low: ref device Vds 77 mV against a floor of 150 mV. Missed, listed. Regulation holds (3.7 mV error), PSRR does not (N3).
+     - The first cut's 5 mm at L = 0.18 um did not hold it (R1). The pass device is now 3 mm at L = 0.3 um behind the folded output branch.
+     - psrr at sf_cold: ref device Vds 738 mV with the gate at 0.39 V. Met (R1).
    * - DR6
      - The phase margin at no load left out the pass gate capacitance and the mirror pole.
      - blocks phase_margin at 0 mA
-     - Miller Cc of 10 pF with Rz of 4.3 kOhm and Cz of 3.2 pF across it (N2), bleed of 120 uA at tt.
-     - stability: 51.6 to 54.9 degrees at 0 mA, 79.6 to 96.2 at 1 and 5 mA. iq 139 uA at tt. Met.
+     - Miller Cc of 11 pF with Rz of 4.3 kOhm and Cz of 3.2 pF across it (N2), bleed of 120 uA at tt.
+     - stability: 55.3 to 58.4 degrees at 0 mA, worst at sf_cold. iq 146.2 uA at tt. Met.
    * - DR7
      - With the filter already charged, the output follows vin to 1.5 to 1.65 V during start-up.
      - blocks startup_overshoot in those cases
      - Start-up clamp released by a replica of the fb half with its gate on ref_f.
-     - dr7_vin_dip: 54 mV at tt. Met. dr7_precharged_filter: 192 mV at tt and 247 mV at ff with hot passives, against 120 mV. Missed, listed: the input device's channel charge kicks ref_f (note "Start-up with the filter already charged").
+     - With the filter precharged: row startup_overshoot_precharged, 24.4 to 77.5 mV, worst at sf_cold. Met (R2). dr7_vin_dip (make crossings): 66.6 mV at tt, but 352.5 mV at ss_cold_low, 396.4 mV at sf_cold_low and 129.6 mV at ff_passives_high against 120 mV. Missed, listed in signoff/pending (note "Input dip at the cold corners").
    * - DR8
      - A failed operating point with a dead bias passes noise, PSRR and quiescent current.
      - blocks the check itself
      - Every deck measures the tail current and vout minus vref and voids the run below 1 uA or beyond 50 mV.
-     - dr8_bias_off: the run is voided at every corner tried. Met.
+     - dr8_bias_off (make crossings): the run is voided at every corner tried. Met.
    * - DR9
      - An open vsense sits at 0 V and drives vout to vin.
      - hazard to the VCO
      - A pull-up of about 0.2 uA on fb turns the pass device off.
-     - dr9_vsense_open: vout falls to under 2 mV at 1 ms. Met. It peaks at 486 mV during the input ramp, before the bias runs.
+     - dr9_vsense_open (make crossings): vout is 0.022 mV or less at 1 ms. Met. It peaks at up to 348 mV (ff_passives_high) during the input ramp, before the bias runs.
    * - DR10
      - The amplifier wired as a buffer through fb latches.
      - blocks the ea rows' meaning
      - ea_noise ties gate to ref and drives fb through 10 kOhm, with the real pass block on gate.
-     - ea_noise prints tail current 12.5 uA and offset -0.4 mV at tt. Met.
+     - ea_noise prints tail current and offset; the pull-down and cascode are in the bench's amplifier. Met at the five corners.
    * - DR11
      - A gate near vin at no load puts the mirror's output device in triode at fast_hot.
      - blocks accuracy_no_load at fast_hot if reached
-     - Pass device at L = 0.18 um, so its leakage at the gate's ceiling stays under the bleed (N1).
-     - accuracy at fast_hot, 0 mA: 3-sigma bound 6.6 mV, limit 15 mV. Met. The loop gain there is 49 dB against 66 dB at tt, so the mirror is near its edge.
+     - Pass device at L = 0.3 um, whose leakage at Vsg = 0.5 V is 126 uA at fs_hot, under the bleed, so the gate rests about 0.5 V below vin.
+     - accuracy at 0 mA: 3-sigma bound within 4.5 mV at every corner, limit 15 mV. Met.
    * - DR12
      - The filter's noise was budgeted at the nominal MIM.
      - cosmetic
      - Budget of 9.9 uV for the filter.
-     - noise: 13.7 uVrms at fast_hot, 9.4 to 13.7 over the corners. Met, also the 15 uV stretch row.
+     - noise: 10.6 to 14.6 uVrms over the corners, worst at fast_hot. Met, also the 15 uV stretch row.
    * - SR1
      - No run puts the extracted core into the binding noise and PSRR rows, so both pass on schematics.
      - blocks the rows' meaning
@@ -83,12 +83,12 @@ Each result below comes from ``signoff run signoff/bohea_rail.toml`` on the sche
      - A VCO's own decoupling on vout adds to the 100 pF and removes the phase margin.
      - blocks phase_margin with real loads
      - The datasheet allows at most 20 pF at vout. stability and loadstep run with none and with 20 pF.
-     - phase_margin_load_capacitance: 48.6 degrees worst, at tt and no load. load_step_load_capacitance: 42.5 mV. Met.
+     - phase_margin_load_capacitance: 52.4 degrees worst, at sf_cold and no load. load_step_load_capacitance: 45.5 mV. Met.
    * - N1
      - At L = 0.15 um the pass device leaks more than the bleed at fast_hot, so the output rises to 1.27 V with no load.
      - blocks regulation at fast_hot
-     - L = 0.18 um (note "Pass device leakage at fast_hot").
-     - regulation at fast_hot: 4.3 mV. Met.
+     - L = 0.18 um in the first cut, 0.3 um now (note "Pass device leakage at fast_hot").
+     - regulation at fast_hot: 1.6 mV, at fs_hot 3.1 mV. Met.
    * - N2
      - Rz with the gate capacitance makes vout inductive, and the loop crosses unity again near 50 MHz at 5 mA.
      - blocks stability at load
@@ -97,5 +97,65 @@ Each result below comes from ``signoff run signoff/bohea_rail.toml`` on the sche
    * - N3
      - At slow_cold and 5 mA the ref device leaves saturation and couples supply ripple into ref_f.
      - blocks psrr at slow_cold
-     - None found. Three attempts are recorded in the note "Supply rejection at slow_cold".
-     - psrr: 18.6 dB at slow_cold. Missed, listed in signoff/pending.
+     - None for the first cut after three attempts (note "Supply rejection at slow_cold"); the folded output branch (R1).
+     - Ended by the folded output branch (R1). psrr: 42.0 dB at slow_cold. Met.
+   * - R1
+     - At 1.6 V and -40 C the first cut's pass gate sits 79 mV (slow_cold) and 26 mV (sf_cold) above the tail, so the ref device nears triode and couples the gate's ripple into ref_f.
+     - blocks psrr, regulation and accuracy_full_load
+     - Folded output branch in ldo_ea: the ref device's drain is the folding node about 0.3 V below vin, a pfet cascode carries the difference current to gate, and a degenerated sink loads it. Pass device 3 mm at L = 0.3 um. sf_cold and fs_hot are corners of the limits.
+     - psrr 41.95 to 46.0 dB, worst at sf_cold. regulation 1.1 to 3.1 mV. accuracy 3-sigma within 4.9 mV. Met at all five corners.
+   * - R2
+     - With ref_f already at 1.2 V when vin ramps, the ref device's channel charge lands on the filter and the output overshoots 198 mV at tt.
+     - blocks startup_overshoot in that case
+     - A timer in ldo_ea holds the clamp 130 us to 290 us after vin starts to ramp, so the kick decays first (note "Start-up with the filter already charged"). The filter is unchanged.
+     - Row startup_overshoot_precharged, the startup bench with precharge = 1: 24.4 to 77.5 mV, worst at sf_cold. Met.
+   * - R3
+     - ldo_filter, ldo_ea and ldo_pass were typed out by a generator, so the schematics were not what a designer edits.
+     - cosmetic
+     - The generator and its [[rebuilt]] entries are removed. The .sch files are the sources, with the reason for each size beside its device.
+     - xschem/ holds only schematics and symbols; make netlists builds every cell from them.
+   * - NR1
+     - A gate floor of tail plus 0.15 V does not hold PSRR; 40 dB needs about 0.27 V of ref-device Vds.
+     - blocks psrr
+     - The floor is 0.3 V of ref-device Vds at 5.1 mA, met by R1. The psrr and accuracy benches print it.
+     - psrr: 738 mV at sf_cold, 782 mV at slow_cold. accuracy: 699 mV or more over every sample. Met.
+   * - NR2
+     - The corners test 1.6 V only at -40 C; ss at 27 C missed PSRR.
+     - blocks psrr outside CI
+     - make crossings adds ss and sf at 1.6 V at 27 C and 125 C, and sf and fs with their passives swapped.
+     - make crossings: psrr 42.2 dB or more at every crossing, 43.7 to 44.0 dB at ss and sf at 1.6 V, 27 C and 125 C. Met. ea_noise's buffer bench misses its flicker corner at 1.6 V and 125 C and at -40 C with low passives (up to 24.3 kHz), because it holds the gate at 1.2 V above the folding level; the regulator's own output noise there is 10.8 to 14.5 uVrms. Listed in signoff/pending.
+   * - NR3
+     - The model's amplifier parameters, taken with the gate at 1.2 V, differ from the loop's at sf_cold.
+     - blocks model_psrr
+     - Each block is biased where the regulator holds it at 5.1 mA.
+     - Not built yet: covered by the model and its command bench model_psrr, pending as items model and bohea_rail:spec:model_psrr.
+   * - NR4
+     - ldo_ea's analog configuration with vbn held at its tt value judges another amplifier.
+     - the row passes on the wrong circuit
+     - ldo_ea's configuration lists ldo_bias and biases vbn from it with the real loads.
+     - Not built yet: covered by the layout of ldo_ea, pending as item layout_ldo_ea.
+   * - NR5
+     - Under a layout fault only nets labelled in the top cell can be probed, so every run would void.
+     - the layout fault proves nothing
+     - Nets that a deck probes inside ldo_ea have whole names (tail, fold, mirror, diode_source, output_source, standing_bias, standing_source, sink_bias, sink_source) to be labelled on metal; the layout fault must move a figure or fail LVS.
+     - Names in place. The labels and the fault are covered by the layout, pending as items layout_ldo_ea and fault_layout.
+   * - FR1
+     - A 6 uA sink and standing source add about 0.12 each to the load gm ratio at sf_cold.
+     - blocks ea_gm_ratio
+     - Standing current of about 2.5 uA over 0.2 V of degeneration, mirror at 0.2, and a switched pull-down of about 5 uA that acts only when the folding node collapses (note "Pull-down through the compensation capacitor").
+     - ea_noise at sf_cold: mirror 0.200, standing source 0.039, sink 0.037, total 0.275. loadstep: 40.4 to 45.8 mV. Met.
+   * - FR2
+     - A sink sized for the cold corner puts Iq at 147.7 uA before the cascode bias and reference branch.
+     - costs margin
+     - Standing current of 2.5 uA; the reference branches and the cascode bias run at 1.25 uA each.
+     - iq: 146.2 uA at tt. Met, 1.2 uA over the 145 uA design target.
+   * - FR3
+     - vbn's ripple, copied into the sink and the standing source, puts a supply current on the gate.
+     - blocks model_psrr, costs margin on psrr
+     - The standing source and the sink are copied from one reference branch: Mpa's diode sets the standing bias, and Mpb copies it into Mnb's diode, which sets the sink.
+     - psrr 44.2 dB at tt and 41.95 dB at sf_cold, 2.2 dB apart, of which the gm1 ratio (126.5 uS against 102.9 uS) explains 1.8 dB and high passives the rest. Met. The model part is pending with the model.
+   * - FR4
+     - The folding node rests 0.3 V below vin while the mirror diode drops 0.47 V to 0.85 V, so the mirror's output device carries less than the diode.
+     - costs margin on accuracy
+     - A cascode on the mirror's diode side (Mc3) holds M3's drain at the folding level, so M3 and M4 see the same Vds (note "Mirror size at sf_cold").
+     - regulation (one nominal sample) 1.1 to 1.9 mV at tt, slow_cold and fast_hot, 2.3 mV at sf_cold and 3.1 mV at fs_hot, over the 2 mV target there: at 125 C the lvt mirror's Vsg falls to about 0.25 V and Mc3 leaves saturation. The accuracy rows hold with 4.9 mV at 3 sigma.

@@ -6,7 +6,6 @@ V {}
 S {}
 E {}
 T {Reference filter} -200 -660 0 0 0.5 0.5 {}
-T {Typed out by xschem/type_schematics.tcl} -200 -620 0 0 0.2 0.2 {}
 T {R1 to R8, about 2.2 MOhm: eight segments of res_high_po 0.35 x 270 um,
 in series so that the layout can fold them} 100 -580 0 0 0.2 0.2 {}
 T {C1, about 60 pF: 33 units of 30 x 30 um MIM.

@@ -6,13 +6,12 @@ V {}
 S {}
 E {}
 T {Pass device and compensation} -200 -900 0 0 0.5 0.5 {}
-T {Typed out by xschem/type_schematics.tcl} -200 -860 0 0 0.2 0.2 {}
-T {Mp, 1000 x 5/0.18 = 5 mm: 5.1 mA at slow_cold.
-L 0.18 because L 0.15 leaks more than the bleed at fast_hot.} 250 -680 0 0 0.2 0.2 {}
+T {Mp, 600 x 5/0.3 = 3 mm: 5.1 mA at sf_cold with Vsg 1.21 V, gate 0.39 V.
+L 0.3 keeps the leakage at fs_hot, 126 uA at Vsg 0.5 V, under the bleed.} 250 -680 0 0 0.2 0.2 {}
 T {Mb, bleed 880/1 = 44 bias units, about 120 uA at tt} 250 -330 0 0 0.2 0.2 {}
 T {Co, 55 x (30 x 30 um) MIM, about 100 pF} 800 -330 0 0 0.2 0.2 {}
-T {Cc, 70 x 70 um MIM, about 10 pF, in series with Rz
-for the no-load phase margin} 1350 -680 0 0 0.2 0.2 {}
+T {Cc, 74 x 74 um MIM, about 11 pF, in series with Rz,
+for 52 degrees at no load with 20 pF at vout} 1350 -680 0 0 0.2 0.2 {}
 T {Rz, res_high_po 0.69 x 8 um, about 4.3 kOhm at tt} 1350 -330 0 0 0.2 0.2 {}
 T {Cz, 40 x 40 um MIM, about 3 pF across Rz: removes the resonance
 that Rz's inductive output causes at 25 MHz and 5 mA} 1900 -330 0 0 0.2 0.2 {}
@@ -39,10 +38,10 @@ C {devices/iopin.sym} -180 -700 0 0 {name=p3 lab=vbn}
 C {devices/iopin.sym} -180 -660 0 0 {name=p4 lab=gate}
 C {devices/iopin.sym} -180 -620 0 0 {name=p5 lab=vout}
 C {sky130_fd_pr/pfet_01v8.sym} 100 -600 0 0 {name=Mp
-L=0.18
+L=0.3
 W=5
 nf=1
-mult=1000
+mult=600
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -77,7 +76,7 @@ C {devices/lab_pin.sym} 180 -250 0 1 {name=l8 lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 700 -250 0 0 {name=Co model=cap_mim_m3_1 W=30 L=30 MF=55 spiceprefix=X}
 C {devices/lab_pin.sym} 700 -300 0 1 {name=l9 lab=vout}
 C {devices/lab_pin.sym} 700 -200 0 1 {name=l10 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1250 -600 0 0 {name=Cc model=cap_mim_m3_1 W=70 L=70 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1250 -600 0 0 {name=Cc model=cap_mim_m3_1 W=74 L=74 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1250 -650 0 1 {name=l11 lab=gate}
 C {devices/lab_pin.sym} 1250 -550 0 1 {name=l12 lab=nc}
 C {sky130_fd_pr/res_high_po_0p69.sym} 1250 -250 2 1 {name=Rz

@@ -65,6 +65,52 @@ cap = "high"
 params = {vref = 1.2}
 
 [[corner]]
+name = "ss_room_low"
+process = "ss"
+vdd = 1.6
+temp = 27
+params = {vref = 1.2}
+
+[[corner]]
+name = "sf_room_low"
+process = "sf"
+vdd = 1.6
+temp = 27
+params = {vref = 1.2}
+
+[[corner]]
+name = "ss_hot_low"
+process = "ss"
+vdd = 1.6
+temp = 125
+params = {vref = 1.2}
+
+[[corner]]
+name = "sf_hot_low"
+process = "sf"
+vdd = 1.6
+temp = 125
+params = {vref = 1.2}
+
+[[corner]]
+name = "sf_passives_low"
+process = "sf"
+vdd = 1.6
+temp = -40
+res = "low"
+cap = "low"
+params = {vref = 1.2}
+
+[[corner]]
+name = "fs_passives_high"
+process = "fs"
+vdd = 1.98
+temp = 125
+res = "high"
+cap = "high"
+params = {vref = 1.2}
+
+[[corner]]
 name = "tt"
 process = "tt"
 vdd = 1.8

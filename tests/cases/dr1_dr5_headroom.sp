@@ -18,13 +18,13 @@ xdut vin 0 vref vout vout bohea_rail
 Iload vout 0 5m
 
 * copy of the mirror resistors
-* l=30 as in the amplifier; 0.1 V across it gives its resistance.
+* l=62 as in the amplifier; 0.1 V across it gives its resistance.
 Vcopy copy 0 0.1
-XRcopy copy 0 0 sky130_fd_pr__res_high_po_0p69 l=30
+XRcopy copy 0 0 sky130_fd_pr__res_high_po_0p69 l=62
 
 .control
 set num_threads=1
-save v(vin) v(vout) v(vref) v(xdut.gate) v(xdut.xea.tail) v(xdut.xea.mir) v(xdut.xea.s3) v(xdut.xea.s4) i(vcopy)
+save v(vin) v(vout) v(vref) v(xdut.gate) v(xdut.xea.tail) v(xdut.xea.fold) v(xdut.xea.mirror) v(xdut.xea.diode_source) v(xdut.xea.output_source) i(vcopy)
 echo "dr1_dr5_headroom: operating point at 5 mA"
 let tail = 0
 let offset = 1
@@ -33,7 +33,7 @@ op
 * tail current and offset
 * The tail is both mirror halves' resistor drops over the copy's resistance.
 * A failed operating point leaves tail and offset at values that fail the guard.
-let tail = (2 * v(vin) - v(xdut.xea.s3) - v(xdut.xea.s4)) * -i(vcopy) / 0.1
+let tail = (2 * v(vin) - v(xdut.xea.diode_source) - v(xdut.xea.output_source)) * -i(vcopy) / 0.1
 let offset = v(vout) - v(vref)
 let tail_ua = tail * 1e6
 let offset_mv = offset * 1e3
@@ -45,14 +45,16 @@ if tail < 1u | abs(offset) > 50m
   quit 1
 end
 
-* Vds of the input pair
+* Vds of the input pair and the gate's room
 * The Headroom section of the bohea-rail architecture leaves the fb device
-* 180 mV and the pass gate 150 mV above the tail (Design review of the
-* architecture, findings DR1 and DR5).
-let vds_fb_mv = (v(xdut.xea.mir) - v(xdut.xea.tail)) * 1e3
-let vds_ref_mv = (v(xdut.gate) - v(xdut.xea.tail)) * 1e3
+* 180 mV and the ref device 0.3 V (Design review of the architecture, finding
+* DR1, and of the first cut, finding NR1). The gate must stay 0.3 V or more
+* above vss for the sink.
+let vds_fb_mv = (v(xdut.xea.mirror) - v(xdut.xea.tail)) * 1e3
+let vds_ref_mv = (v(xdut.xea.fold) - v(xdut.xea.tail)) * 1e3
 let tail_node_mv = v(xdut.xea.tail) * 1e3
-print vds_fb_mv vds_ref_mv tail_node_mv
+let gate_mv = v(xdut.gate) * 1e3
+print vds_fb_mv vds_ref_mv tail_node_mv gate_mv
 .endc
 
 .end

@@ -17,20 +17,20 @@ Rreference reference vref 10k
 xdut vin 0 vref vout vout bohea_rail
 
 * copy of the mirror resistors
-* l=30 as in the amplifier; 0.1 V across it gives its resistance.
+* l=62 as in the amplifier; 0.1 V across it gives its resistance.
 Vcopy copy 0 0.1
-XRcopy copy 0 0 sky130_fd_pr__res_high_po_0p69 l=30
+XRcopy copy 0 0 sky130_fd_pr__res_high_po_0p69 l=62
 
 .control
 set num_threads=1
-save v(vin) v(vout) v(vref) v(xdut.ref_f) v(xdut.xea.s3) v(xdut.xea.s4) i(vcopy)
+save v(vin) v(vout) v(vref) v(xdut.ref_f) v(xdut.xea.diode_source) v(xdut.xea.output_source) i(vcopy)
 echo "dr7_vin_dip: 1.5 ms transient from the no-load operating point"
 tran 1u 1.5m
 
 * guard figures before and after
 * The tail is both mirror halves' resistor drops over the copy's resistance.
 * A failed measure keeps the value set before it, which fails the guard.
-let tail = (2 * v(vin) - v(xdut.xea.s3) - v(xdut.xea.s4)) * -i(vcopy) / 0.1
+let tail = (2 * v(vin) - v(xdut.xea.diode_source) - v(xdut.xea.output_source)) * -i(vcopy) / 0.1
 let offset = v(vout) - v(vref)
 let tail_before = 0
 let tail_end = 0

@@ -23,13 +23,13 @@ Iload vout 0 5m
 Rhold xdut.vbn 0 100
 
 * copy of the mirror resistors
-* l=30 as in the amplifier; 0.1 V across it gives its resistance.
+* l=62 as in the amplifier; 0.1 V across it gives its resistance.
 Vcopy copy 0 0.1
-XRcopy copy 0 0 sky130_fd_pr__res_high_po_0p69 l=30
+XRcopy copy 0 0 sky130_fd_pr__res_high_po_0p69 l=62
 
 .control
 set num_threads=1
-save v(vin) v(vout) v(vref) v(xdut.vbn) v(xdut.xea.s3) v(xdut.xea.s4) i(vcopy)
+save v(vin) v(vout) v(vref) v(xdut.vbn) v(xdut.xea.diode_source) v(xdut.xea.output_source) i(vcopy)
 echo "dr8_bias_off: operating point at 5 mA with vbn held low"
 let tail = 0
 let offset = 1
@@ -42,7 +42,7 @@ print vbn_mv
 * tail current and offset
 * The tail is both mirror halves' resistor drops over the copy's resistance.
 * A failed operating point leaves tail and offset at values that fail the guard.
-let tail = (2 * v(vin) - v(xdut.xea.s3) - v(xdut.xea.s4)) * -i(vcopy) / 0.1
+let tail = (2 * v(vin) - v(xdut.xea.diode_source) - v(xdut.xea.output_source)) * -i(vcopy) / 0.1
 let offset = v(vout) - v(vref)
 let tail_ua = tail * 1e6
 let offset_mv = offset * 1e3

@@ -9,46 +9,52 @@ bohea-rail is a capacitor-less 1.2 V linear regulator on SKY130 for the VCO and 
   │ ldo_bias ├──────►│  ldo_ea   ├────────────►│  ldo_pass  ├──┬── vout ──► load
   │ beta mult│       │ nfet pair │             │ pfet pass  │  │
   │ start-up ├──────►│ lvt load  │             │ Cc+Rz+Cz   │  │
-  └────┬─────┘  vbn  └─┬───────┬─┘             │ 100 pF     │  │
-       │        ref_f  │       │ fb            │ bleed      │  │
- vref ─┼──►┌────────────┴┐      └──── vsense ◄──┴────────────┴──┘ (tied at the load)
-       │   │ ldo_filter  │
-       │   │ R + 60 pF   │
- vss ──┴───┴─────────────┴──────────────────────────────────────────
+  │          │       │ folded out│             │ 100 pF     │  │
+  └────┬─────┘  vbn  └─┬───────┬─┘             │ bleed      │  │
+       │        ref_f  │       │ fb            └─────┬──────┘  │
+ vref ─┼──►┌────────────┴┐      └──── vsense ◄────────┼─────────┘ (tied at the load)
+       │   │ ldo_filter  │                           │
+       │   │ R + 60 pF   │                           │
+ vss ──┴───┴─────────────┴───────────────────────────┴──────────────
 ```
 
-The four leaf cells are xschem schematics in `xschem/`. The top level, `spice/bohea_rail.spice`, is a hand-written SPICE subcircuit that joins them and carries estimated wire loads. ldo_filter, ldo_ea and ldo_pass were typed out by `xschem/type_schematics.tcl`.
+The pair's difference current reaches the pass gate through a folded output branch. The ref device's drain is the folding node, which sits about 0.3 V to 0.45 V below vin, and a pfet cascode carries the mirror's output current less the ref device's, plus a standing current of about 2.5 uA, down to gate, where a degenerated sink loads it. The gate can therefore swing down to about 0.25 V while the input devices stay saturated, which the pass device needs at 1.6 V and -40 C.
+
+The four leaf cells are xschem schematics in `xschem/`, edited as schematics, with the reason for each size in a text beside its device. The top level, `spice/bohea_rail.spice`, is a hand-written SPICE subcircuit that joins them and carries estimated wire loads.
 
 | cell | what it holds |
 |---|---|
 | ldo_bias | beta multiplier (nfet ratio 8, res_high_po, pfet_01v8_lvt mirror) with a start-up injector; 2.5 uA unit current at tt on vbn |
 | ldo_filter | 2.2 MOhm of res_high_po in eight segments, 60 pF of cap_mim_m3_1 |
-| ldo_ea | input pair, degenerated lvt mirror load, tail of five bias units, start-up clamp released by a replica of the fb half, pull-up on fb |
-| ldo_pass | pfet_01v8 pass device of 5 mm at L = 0.18 um, 100 pF output MIM, 120 uA bleed, Miller Cc of 10 pF with Rz of 4.3 kOhm and Cz of 3.2 pF across it |
+| ldo_ea | input pair, degenerated lvt mirror with a cascode on its diode side, tail of five bias units, folding cascode, standing source and sink copied from one reference branch, switched pull-down of about 5 uA that acts only when the folding node collapses, start-up clamp released by a replica of the pair and by a timer of 130 us to 290 us, pull-up on fb |
+| ldo_pass | pfet_01v8 pass device of 3 mm at L = 0.3 um, 100 pF output MIM, 120 uA bleed, Miller Cc of 11 pF with Rz of 4.3 kOhm and Cz of 3.2 pF across it |
 
 ## Results
 
-All figures come from one `signoff run signoff/bohea_rail.toml` of the schematic (no layout is extracted yet), at tt (1.8 V, 27 C), slow_cold (ss, 1.6 V, -40 C, high passives) and fast_hot (ff, 1.98 V, 125 C, low passives). Accuracy is the 3-sigma bound of 40 mismatch samples at each corner.
+All figures come from one `signoff run signoff/bohea_rail.toml` of the schematic (no layout is extracted yet), over the five corners tt (1.8 V, 27 C), slow_cold (ss, 1.6 V, -40 C, high passives), fast_hot (ff, 1.98 V, 125 C, low passives), sf_cold (sf, 1.6 V, -40 C, high passives) and fs_hot (fs, 1.98 V, 125 C, low passives). Accuracy is the 3-sigma bound of 40 mismatch samples at each corner.
 
 | row | limit | worst | where | status |
 |---|---|---|---|---|
-| integrated output noise, 100 Hz to 100 kHz, 5 mA | at most 30 uVrms (15 stretch) | 13.7 uVrms | fast_hot | met, stretch met |
-| PSRR at 10 kHz, 5 mA | at least 40 dB (46 stretch) | 18.6 dB | slow_cold | missed (44.6 dB at tt, 46.5 dB at fast_hot) |
-| phase margin at 0, 1, 5 mA | at least 45 deg | 51.6 deg | tt, 0 mA | met |
-| phase margin with 20 pF at vout | at least 45 deg | 48.6 deg | tt, 0 mA | met |
-| load step 0.5 to 5 mA, 1 us edges | at most 120 mV | 42.6 mV | slow_cold | met |
-| load step with 20 pF at vout | at most 120 mV | 42.5 mV | slow_cold | met |
-| output error at 0 mA, 3 sigma | within 15 mV | 6.6 mV | fast_hot | met |
-| output error at 5 mA, 3 sigma | within 15 mV | -6.6 mV | slow_cold | met |
-| quiescent current, 1.8 V, no load | at most 150 uA | 139 uA | tt | met |
-| amplifier 1/f corner | at most 10 kHz | 5.8 kHz | slow_cold | met |
-| amplifier gm3/gm1 | under 0.333 | 0.296 | slow_cold | met |
-| bias start-up on a 10 us ramp | at most 20 us | 8.1 us | slow_cold | met |
-| output start-up on a 10 us ramp | at most 2000 us | 727 us | slow_cold | met |
+| integrated output noise, 100 Hz to 100 kHz, 5 mA | at most 30 uVrms (15 stretch) | 14.6 uVrms | fast_hot | met, stretch met |
+| PSRR at 10 kHz, 5 mA | at least 40 dB (46 stretch) | 41.95 dB | sf_cold | met (44.2 dB at tt), stretch missed |
+| phase margin at 0, 1, 5 mA | at least 45 deg | 55.3 deg | sf_cold, 0 mA | met |
+| phase margin with 20 pF at vout | at least 45 deg | 52.4 deg | sf_cold, 0 mA | met |
+| load step 0.5 to 5 mA, 1 us edges | at most 120 mV | 45.8 mV | sf_cold | met |
+| load step with 20 pF at vout | at most 120 mV | 45.5 mV | sf_cold | met |
+| output error at 0 mA, 3 sigma | within 15 mV | 4.5 mV | sf_cold | met |
+| output error at 5 mA, 3 sigma | within 15 mV | -4.9 mV | fs_hot | met |
+| quiescent current, 1.8 V, no load | at most 150 uA | 146.2 uA | tt | met |
+| amplifier 1/f corner | at most 10 kHz | 7.7 kHz | slow_cold | met |
+| amplifier load gm over pair gm, noise-weighted | under 0.333 | 0.275 | sf_cold | met |
+| bias start-up on a 10 us ramp | at most 20 us | 8.3 us | sf_cold | met |
+| output start-up on a 10 us ramp | at most 2000 us | 746 us | sf_cold | met |
 | start-up overshoot | at most 120 mV | 0 mV | every corner | met |
-| regulation at 0 and 5 mA | at most 15 mV | 4.3 mV | fast_hot | met (1.4 mV at tt) |
+| start-up overshoot with the filter already charged | at most 120 mV | 77.5 mV | sf_cold | met |
+| regulation at 0 and 5 mA | at most 15 mV | 3.1 mV | fs_hot | met (1.1 mV at tt) |
 | noise integrator against kT/C | within 5 % | -0.006 % | every corner | met |
 | model PSRR against transistors | within 2 dB | | | not built |
+
+The psrr and accuracy benches also print the ref device's Vds, the folding node less the tail, which must stay above 0.3 V. It is 0.74 V at sf_cold in the psrr run and 699 mV or more over every mismatch sample of the accuracy runs.
 
 `signoff/pending` lists every row and part that is not met or not built yet, with its reason, and CI prints it. The design-review findings and their runs are in `doc/design_review.rst`, and each design failure met so far has a note in `doc/notes/`.
 

@@ -1,8 +1,8 @@
 # Supply rejection at slow_cold
 
-## What fails
+## What failed
 
-The psrr row asks for 40 dB at 10 kHz and 5 mA at every corner. The signoff run of the schematic gives 44.6 dB at tt and 46.5 dB at fast_hot, but 18.6 dB at slow_cold (ss, 1.6 V, -40 C). The row stays in signoff/pending as unmet with that best figure.
+The psrr row asks for 40 dB at 10 kHz and 5 mA at every corner. The signoff run of the first-cut schematic gave 44.6 dB at tt and 46.5 dB at fast_hot, but 18.6 dB at slow_cold (ss, 1.6 V, -40 C) and 2.7 dB at sf_cold. The folded output branch has ended it (see the last section).
 
 ## Cause
 
@@ -29,4 +29,8 @@ These were exploratory ngspice runs of the first-cut schematic at ss, -40 C and 
 | 2 | input pair 100/20, pass device 4 mm and 6 mm | ideal | 126 and 148 mV | 22.4 and 26.6 dB |
 | 3 | pass device at L = 0.15 um with narrow fingers | ideal | more drive at slow_cold, but 1.27 V out at fast_hot with no load | not kept |
 
-Two series devices in attempt 1 move the ref device furthest from triode, but they halve gm1 and the tt figure falls to 38 dB. Every change that lowers the gate floor enough costs a binding row elsewhere, so the row is held as out of reach for this architecture. A pass device with a lower threshold, or a supply floor of 1.75 V at -40 C, would meet it.
+Two series devices in attempt 1 move the ref device furthest from triode, but they halve gm1 and the tt figure falls to 38 dB. Every change that lowers the gate floor enough costs a binding row elsewhere, so the row was out of reach for the five-transistor amplifier.
+
+## How the folded output branch ended it
+
+The ref device's drain is now the folding node, which sits 0.32 V below vin at slow_cold, and a pfet cascode carries the difference current down to gate. The gate can fall to the sink's floor, about 0.25 V, while the ref device keeps its Vds. The pass device moved to 3 mm at L = 0.3 um, which needs 1.21 V of Vsg for 5.1 mA at sf_cold, so the gate sits at 0.39 V there. The psrr bench prints the ref device's Vds (vds_ref_mv) with its figure. In the signoff run of the schematic it is 0.78 V at slow_cold and 0.74 V at sf_cold, and PSRR is 42.0 dB and 42.0 dB there, close to gm1/(2 pi 10 kHz Cc).

@@ -7,16 +7,16 @@ Each deck has the benches' form: it loads no models, includes `spice/bohea_rail.
     make netlists
     signoff sim tests/cases/crossings.toml dr7_precharged_filter --corner tt
 
-and every case at tt, ss_cold_low and ff_passives_high, with the crossings of the benches, with `make crossings`. The results of the last run are in the document "Crossings of the ranges".
+and every case at tt, ss_cold_low, sf_cold_low and ff_passives_high, with the crossings of the benches, with `make crossings`. The results of the last run are in the document "Crossings of the ranges".
 
 Every case carries the benches' operating-point guard, which voids the run when the amplifier tail current is under 1 uA and, except in dr9_vsense_open, when vout is more than 50 mV from vref at the guard's time.
 
 | case | finding | prints | holds when |
 |---|---|---|---|
-| dr1_dr5_headroom | DR1, DR5: input pair headroom at 5 mA | vds_fb_mv (mir minus tail), vds_ref_mv (gate minus tail) | vds_fb_mv at least 180 and vds_ref_mv at least 150, from the Headroom table of the architecture |
+| dr1_dr5_headroom | DR1, DR5, NR1: input pair and gate headroom at 5 mA | vds_fb_mv (mirror minus tail), vds_ref_mv (fold minus tail), gate_mv | vds_fb_mv at least 180, vds_ref_mv at least 300 and gate_mv at least 300, from the Headroom table of the architecture |
 | dr7_precharged_filter | DR7: start-up with ref_f already at 1.2 V | overshoot_mv above the value at 1.5 ms, ref_f_peak_mv | overshoot_mv at most 120, as the startup_overshoot row |
 | dr7_vin_dip | DR7: vin dips to 1.3 V for 100 us after start-up, no load | overshoot_mv above the value at 1.5 ms, ref_f_peak_mv | overshoot_mv at most 120 |
 | dr8_bias_off | DR8: vbn held near vss from the bench through 100 Ohm | vbn_mv, tail_ua, offset_mv | the run is voided by the guard (ngspice exits 1) |
 | dr9_vsense_open | DR9: vsense open on a 10 us input ramp, no load | vout_end_mv and vsense_end_mv at 1 ms, vout_peak_mv | vout_end_mv under 100: vout falls towards 0 V, not to vin |
 
-dr1_dr5_headroom at ss_cold_low and dr7_precharged_filter at every corner miss now; both stay in as listed misses in `signoff/pending`.
+dr7_vin_dip at ss_cold_low, sf_cold_low and ff_passives_high misses now and stays in as a listed miss in `signoff/pending`. dr7_precharged_filter is also a row of the sign-off, as the startup bench with precharge = 1.
