@@ -103,7 +103,7 @@ Each result below comes from ``signoff run signoff/bohea_rail.toml`` on the sche
      - At 1.6 V and -40 C the first cut's pass gate sits 79 mV (slow_cold) and 26 mV (sf_cold) above the tail, so the ref device nears triode and couples the gate's ripple into ref_f.
      - blocks psrr, regulation and accuracy_full_load
      - Folded output branch in ldo_ea: the ref device's drain is the folding node about 0.3 V below vin, a pfet cascode carries the difference current to gate, and a degenerated sink loads it. Pass device 3 mm at L = 0.3 um. sf_cold and fs_hot are corners of the limits.
-     - psrr 41.95 to 46.0 dB, worst at sf_cold. regulation 1.1 to 3.1 mV. accuracy 3-sigma within 4.9 mV. Met at all five corners.
+     - psrr 41.95 to 46.0 dB, worst at sf_cold. regulation 1.1 to 3.1 mV. accuracy 3-sigma within 4.9 mV. Met at all five corners. With fb held 50 mV above or below ref, exploratory operating points of the schematic through signoff sim put the gate 246 mV below vin at most (fs_hot) and at 0 V at every corner, inside the budgets of vin less 0.4 V and 0.3 V.
    * - R2
      - With ref_f already at 1.2 V when vin ramps, the ref device's channel charge lands on the filter and the output overshoots 198 mV at tt.
      - blocks startup_overshoot in that case
