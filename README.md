@@ -18,7 +18,7 @@ bohea-rail is a capacitor-less 1.2 V linear regulator on SKY130 for the VCO and 
  vss ──┴───┴─────────────┴───────────────────────────┴──────────────
 ```
 
-The pair's difference current reaches the pass gate through a folded output branch. The ref device's drain is the folding node, which sits about 0.3 V to 0.45 V below vin, and a pfet cascode carries the mirror's output current less the ref device's, plus a standing current of about 2.5 uA, down to gate, where a degenerated sink loads it. The gate can therefore swing down to about 0.25 V while the input devices stay saturated, which the pass device needs at 1.6 V and -40 C.
+The pair's difference current reaches the pass gate through a folded output branch. The ref device's drain is the folding node, and a pfet cascode carries the mirror's output current less the ref device's, plus a standing current of about 2.5 uA, down to gate, where a degenerated sink loads it. The gate can therefore swing far below the pair's tail while the input devices stay saturated, which the pass device needs at 1.6 V and -40 C. In exploratory operating points of the schematic through `signoff sim`, the folding node sits 0.32 V (sf_cold) to 0.59 V (fs_hot, 5 mA) below vin, and with fb held 50 mV from ref the gate reaches 0 V and comes within 0.25 V of vin at every corner.
 
 The four leaf cells are xschem schematics in `xschem/`, edited as schematics, with the reason for each size in a text beside its device. The top level, `spice/bohea_rail.spice`, is a hand-written SPICE subcircuit that joins them and carries estimated wire loads.
 
