@@ -4,12 +4,15 @@ SHELL := /bin/bash
 .SHELLFLAGS := -eu -o pipefail -c
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CELLS := ldo_bias ldo_filter ldo_ea ldo_pass
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
+DRAWN := ldo_ea ldo_bias
+LAYOUTS := $(DRAWN:%=build/layout/%.mag)
 CONFIGURATIONS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := $(basename $(notdir $(wildcard benches/*.sp)))
 
-.PHONY: all netlists typical tests signoff pending check crossings clean
+.PHONY: all netlists layouts layout-pictures schematic-signoff typical tests signoff pending check crossings clean
 
 all: typical
 
@@ -25,8 +28,30 @@ build/netlist/%.spice: xschem/%.sch xschem/%.sym
 		|| { cat build/netlist/$*.log; exit 1; }
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist: $@ has no .subckt $*"; exit 1; }
 
+# Layouts from the Magic scripts
+# Each script draws its cell from the kit's device generators and writes
+# build/layout/CELL.mag and CELL.gds.
+layouts: $(LAYOUTS)
+
+build/layout/%.mag: layout/%.tcl
+	@mkdir -p build/layout
+	@echo "layout: $*"
+	@rm -f build/layout/$*.mag build/layout/$*.gds
+	@magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/$*.log 2>&1 < /dev/null \
+		|| { cat build/layout/$*.log; exit 1; }
+	@for view in $@ build/layout/$*.gds; do \
+		test -s $$view || { cat build/layout/$*.log; echo "layout: $$view was not written"; exit 1; }; \
+	done
+
+# Layout pictures for the datasheet, committed in doc/
+PYTHON_EXE ?= python3
+LAYER_PROPERTIES := $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp
+
+layout-pictures: $(LAYOUTS)
+	$(PYTHON_EXE) scripts/layout_png.py $(LAYER_PROPERTIES) doc $(DRAWN:%=build/layout/%.gds)
+
 # Typical corner, one bench after another, then its results table
-typical: netlists
+typical: netlists layouts
 	@for bench in $(BENCHES); do \
 		echo "typical: $$bench"; \
 		signoff sim signoff/bohea_rail.toml $$bench --corner tt > build/typical.$$bench.log 2>&1 \
@@ -41,7 +66,7 @@ tests:
 	tclsh tests/all.tcl
 
 # Sign-off of every configuration
-signoff: netlists
+signoff: netlists layouts
 	@for configuration in $(CONFIGURATIONS); do \
 		echo "signoff: $$configuration"; \
 		signoff run $$configuration; \
@@ -51,7 +76,17 @@ pending:
 	@echo "Open items in signoff/pending:"
 	@cat signoff/pending
 
-check: netlists tests signoff pending
+check: netlists layouts tests signoff pending
+
+# Sign-off of the schematics alone, outside CI
+# A copy of the configuration without its [[cell]] layout entries, named
+# bohea_rail_schematic, for the table of schematic against extracted figures.
+schematic-signoff: netlists
+	@mkdir -p build/schematic
+	@awk '/^\[\[cell\]\]/ {skip = 1; next} skip && /^$$/ {skip = 0; next} !skip' signoff/bohea_rail.toml \
+		| sed 's/^include = /name = "bohea_rail_schematic"\ninclude = /' > build/schematic/bohea_rail.toml
+	@grep -q '^layout' build/schematic/bohea_rail.toml && { echo "schematic-signoff: a layout key is left"; exit 1; } || true
+	signoff run build/schematic/bohea_rail.toml
 
 # Crossings and design-review cases, outside CI
 CROSSING_BENCHES := bias_startup ea_noise accuracy loadstep psrr

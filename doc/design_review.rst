@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed before design work by reviewers who had no part in it. They worked concrete cases through it by hand and reported only faults they could show. A second review of the plan added SR1 and SR2. Findings N1 to N3 were found later, in the first-cut simulations, and changed the plan. The first cut was then reviewed as netlists over the five corners (R1 to R3), with the plan's next steps (NR1 to NR5), and the folded output branch that R1 called for was reviewed before it was built (FR1 to FR4).
 
-Each result below comes from ``signoff run signoff/bohea_rail.toml`` on the schematic of the folded amplifier (no layout is extracted yet), or from the named case in ``tests/cases`` run by ``make crossings``, and says which. The corners are tt (1.8 V, 27 C), slow_cold (ss, 1.6 V, -40 C, high passives), fast_hot (ff, 1.98 V, 125 C, low passives), sf_cold (sf, 1.6 V, -40 C, high passives) and fs_hot (fs, 1.98 V, 125 C, low passives).
+Each result below comes from the sign-off of the schematics alone (``make schematic-signoff``, the same figures as ``signoff run signoff/bohea_rail.toml`` before the core was drawn), or from the named case in ``tests/cases`` run by ``make crossings``, and says which. SR1, NR4 and NR5 are covered by the drawn core and name their runs: ``signoff run signoff/bohea_rail.toml`` with ldo_ea and ldo_bias extracted, and ``signoff run signoff/ldo_ea.toml``. The corners are tt (1.8 V, 27 C), slow_cold (ss, 1.6 V, -40 C, high passives), fast_hot (ff, 1.98 V, 125 C, low passives), sf_cold (sf, 1.6 V, -40 C, high passives) and fs_hot (fs, 1.98 V, 125 C, low passives).
 
 .. list-table::
    :header-rows: 1
@@ -77,8 +77,8 @@ Each result below comes from ``signoff run signoff/bohea_rail.toml`` on the sche
    * - SR1
      - No run puts the extracted core into the binding noise and PSRR rows, so both pass on schematics.
      - blocks the rows' meaning
-     - Not built yet. When ldo_ea and ldo_bias are drawn, their layout replaces the schematic in signoff/bohea_rail.toml and each gets a configuration of kind analog.
-     - signoff/pending item extracted_core.
+     - ldo_ea and ldo_bias are drawn in Magic, and their layout keys with capacitance extraction replace the schematics in signoff/bohea_rail.toml. Each has a configuration of kind analog.
+     - signoff run signoff/bohea_rail.toml, core extracted: output_noise 14.6 uVrms worst (14.6 on the schematic), psrr 41.92 dB worst at slow_cold (41.95 at sf_cold on the schematic). Met. Every other row met too.
    * - SR2
      - A VCO's own decoupling on vout adds to the 100 pF and removes the phase margin.
      - blocks phase_margin with real loads
@@ -133,12 +133,12 @@ Each result below comes from ``signoff run signoff/bohea_rail.toml`` on the sche
      - ldo_ea's analog configuration with vbn held at its tt value judges another amplifier.
      - the row passes on the wrong circuit
      - ldo_ea's configuration lists ldo_bias and biases vbn from it with the real loads.
-     - Not built yet: covered by the layout of ldo_ea, pending as item layout_ldo_ea.
+     - signoff run signoff/ldo_ea.toml: ea_flicker_corner on the extracted ldo_ea and ldo_bias, with ldo_pass's schematic as the load on gate and vbn, 5.01 kHz at tt, 7.65 kHz at slow_cold, 4.56 kHz at fast_hot. Met, SIGNOFF PASS.
    * - NR5
      - Under a layout fault only nets labelled in the top cell can be probed, so every run would void.
      - the layout fault proves nothing
      - Nets that a deck probes inside ldo_ea have whole names (tail, fold, mirror, diode_source, output_source, standing_bias, standing_source, sink_bias, sink_source) to be labelled on metal; the layout fault must move a figure or fail LVS.
-     - Names in place. The labels and the fault are covered by the layout, pending as items layout_ldo_ea and fault_layout.
+     - The nine nets, cascode and fold_level are labelled on metal in ldo_ea's top cell. signoff run signoff/ldo_ea.toml: the layout fault joined_mirror_wells fails LVS (32 nets in the layout against 33), and the circuit fault narrow_input_pair moves ea_flicker_corner to 13.4 to 18.3 kHz. Both caught.
    * - FR1
      - A 6 uA sink and standing source add about 0.12 each to the load gm ratio at sf_cold.
      - blocks ea_gm_ratio

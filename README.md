@@ -20,7 +20,7 @@ bohea-rail is a capacitor-less 1.2 V linear regulator on SKY130 for the VCO and 
 
 The pair's difference current reaches the pass gate through a folded output branch. The ref device's drain is the folding node, and a pfet cascode carries the mirror's output current less the ref device's, plus a standing current of about 2.5 uA, down to gate, where a degenerated sink loads it. The gate can therefore swing far below the pair's tail while the input devices stay saturated, which the pass device needs at 1.6 V and -40 C. In exploratory operating points of the schematic through `signoff sim`, the folding node sits 0.32 V (sf_cold) to 0.59 V (fs_hot, 5 mA) below vin, and with fb held 50 mV from ref the gate reaches 0 V and comes within 0.25 V of vin at every corner.
 
-The four leaf cells are xschem schematics in `xschem/`, edited as schematics, with the reason for each size in a text beside its device. The top level, `spice/bohea_rail.spice`, is a hand-written SPICE subcircuit that joins them and carries estimated wire loads.
+The four leaf cells are xschem schematics in `xschem/`, edited as schematics, with the reason for each size in a text beside its device. The top level, `spice/bohea_rail.spice`, is a hand-written SPICE subcircuit that joins them and carries estimated wire loads on the nets between blocks. ldo_ea and ldo_bias are drawn in Magic by the scripts in `layout/`, from the kit's device generators; the guide Layout of the core, in doc/, shows both and gives their floor plans and areas (23,724 um^2 and 2,158 um^2).
 
 | cell | what it holds |
 |---|---|
@@ -31,30 +31,37 @@ The four leaf cells are xschem schematics in `xschem/`, edited as schematics, wi
 
 ## Results
 
-All figures come from one `signoff run signoff/bohea_rail.toml` of the schematic (no layout is extracted yet), over the five corners tt (1.8 V, 27 C), slow_cold (ss, 1.6 V, -40 C, high passives), fast_hot (ff, 1.98 V, 125 C, low passives), sf_cold (sf, 1.6 V, -40 C, high passives) and fs_hot (fs, 1.98 V, 125 C, low passives). Accuracy is the 3-sigma bound of 40 mismatch samples at each corner.
+All figures come from one `signoff run signoff/bohea_rail.toml` with ldo_ea and ldo_bias extracted from their layouts (capacitance only) and ldo_filter and ldo_pass as schematics, over the five corners tt (1.8 V, 27 C), slow_cold (ss, 1.6 V, -40 C, high passives), fast_hot (ff, 1.98 V, 125 C, low passives), sf_cold (sf, 1.6 V, -40 C, high passives) and fs_hot (fs, 1.98 V, 125 C, low passives). Accuracy is the 3-sigma bound of 40 mismatch samples at each corner. The same rows on the schematic alone (`make schematic-signoff`) stand beside these in the guide Layout of the core, in doc/.
 
-| row | limit | worst | where | status |
+| row | limit | worst, extracted core | where | status |
 |---|---|---|---|---|
 | integrated output noise, 100 Hz to 100 kHz, 5 mA | at most 30 uVrms (15 stretch) | 14.6 uVrms | fast_hot | met, stretch met |
-| PSRR at 10 kHz, 5 mA | at least 40 dB (46 stretch) | 41.95 dB | sf_cold | met (44.2 dB at tt), stretch missed |
-| phase margin at 0, 1, 5 mA | at least 45 deg | 55.3 deg | sf_cold, 0 mA | met |
-| phase margin with 20 pF at vout | at least 45 deg | 52.4 deg | sf_cold, 0 mA | met |
-| load step 0.5 to 5 mA, 1 us edges | at most 120 mV | 45.8 mV | sf_cold | met |
-| load step with 20 pF at vout | at most 120 mV | 45.5 mV | sf_cold | met |
-| output error at 0 mA, 3 sigma | within 15 mV | 4.5 mV | sf_cold | met |
-| output error at 5 mA, 3 sigma | within 15 mV | -4.9 mV | fs_hot | met |
+| PSRR at 10 kHz, 5 mA | at least 40 dB (46 stretch) | 41.92 dB | slow_cold | met (44.1 dB at tt), stretch missed |
+| phase margin at 0, 1, 5 mA | at least 45 deg | 52.4 deg | sf_cold, 0 mA | met |
+| phase margin with 20 pF at vout | at least 45 deg | 49.6 deg | sf_cold, 0 mA | met |
+| load step 0.5 to 5 mA, 1 us edges | at most 120 mV | 50.5 mV | slow_cold | met |
+| load step with 20 pF at vout | at most 120 mV | 50.8 mV | slow_cold | met |
+| output error at 0 mA, 3 sigma | within 15 mV | 4.6 mV | sf_cold | met |
+| output error at 5 mA, 3 sigma | within 15 mV | -4.8 mV | fs_hot | met |
 | quiescent current, 1.8 V, no load | at most 150 uA | 146.2 uA | tt | met |
-| amplifier 1/f corner | at most 10 kHz | 7.7 kHz | slow_cold | met |
-| amplifier load gm over pair gm, noise-weighted | under 0.333 | 0.275 | sf_cold | met |
-| bias start-up on a 10 us ramp | at most 20 us | 8.3 us | sf_cold | met |
+| amplifier 1/f corner | at most 10 kHz | 7.6 kHz | slow_cold | met |
+| amplifier load gm over pair gm, noise-weighted | under 0.333 | 0.277 | slow_cold | met |
+| bias start-up on a 10 us ramp | at most 20 us | 8.8 us | sf_cold | met |
 | output start-up on a 10 us ramp | at most 2000 us | 746 us | sf_cold | met |
 | start-up overshoot | at most 120 mV | 0 mV | every corner | met |
-| start-up overshoot with the filter already charged | at most 120 mV | 77.5 mV | sf_cold | met |
-| regulation at 0 and 5 mA | at most 15 mV | 3.1 mV | fs_hot | met (1.1 mV at tt) |
+| start-up overshoot with the filter already charged | at most 120 mV | 93.1 mV | sf_cold | met |
+| regulation at 0 and 5 mA | at most 15 mV | 3.2 mV | fs_hot | met (1.1 mV at tt) |
 | noise integrator against kT/C | within 5 % | -0.006 % | every corner | met |
 | model PSRR against transistors | within 2 dB | | | not built |
 
-The psrr and accuracy benches also print the ref device's Vds, the folding node less the tail, which must stay above 0.3 V. It is 0.74 V at sf_cold in the psrr run and 699 mV or more over every mismatch sample of the accuracy runs.
+The drawn cells are signed off alone too, each at tt, slow_cold and fast_hot on its extracted netlist:
+
+| configuration | DRC | LVS | row, worst | faults | verdict |
+|---|---|---|---|---|---|
+| signoff/ldo_ea.toml | zero errors | 47 devices, 6 ports match | amplifier 1/f corner 7.65 kHz at slow_cold, at most 10 kHz | layout fault joined_mirror_wells caught by LVS, circuit fault narrow_input_pair caught by the 1/f corner | SIGNOFF PASS |
+| signoff/ldo_bias.toml | zero errors | 9 devices, 3 ports match | bias start-up 8.65 us at slow_cold, at most 20 us | none | SIGNOFF PASS |
+
+The psrr and accuracy benches also print the ref device's Vds, the folding node less the tail, which must stay above 0.3 V. With the core extracted it is 0.73 V at sf_cold in the psrr run and 667 mV or more over every mismatch sample of the accuracy runs.
 
 `signoff/pending` lists every row and part that is not met or not built yet, with its reason, and CI prints it. The design-review findings and their runs are in `doc/design_review.rst`, and each design failure met so far has a note in `doc/notes/`.
 
@@ -78,8 +85,8 @@ and the whole check, as CI does, with
 
     make check
 
-`make check` netlists the schematics into `build/netlist`, runs the Tcl tests (`tclsh tests/all.tcl`, ending in a line `N passed, N failed`), runs `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`. `make crossings` runs each block's shortest bench at the crossings of the ranges and the design-review cases, outside CI; their results are in `doc/crossings.md`.
+`make check` netlists the schematics into `build/netlist`, draws the layouts into `build/layout`, runs the Tcl tests (`tclsh tests/all.tcl`, ending in a line `N passed, N failed`), runs `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`. `make crossings` runs each block's shortest bench at the crossings of the ranges and the design-review cases, outside CI; their results are in `doc/crossings.md`. `make schematic-signoff` runs the sign-off on the schematics alone, and `make layout-pictures` redraws the layout pictures in doc/.
 
 ## Tools
 
-The project needs GNU make, Tcl 8.6 with tcltest, ngspice, xschem, the sky130A kit under `PDK_ROOT` (default `/opt/pdk`), and `signoff`, the sign-off command installed on the machine. `signoff run` prints a verdict as its last line, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in `signoff/pending`. `.ci/run` installs the Debian packages it needs and calls `make check`.
+The project needs GNU make, Tcl 8.6 with tcltest, ngspice, xschem, Magic, Netgen and KLayout (its Python module, in `$PYTHON_EXE`, for the pictures only), the sky130A kit under `PDK_ROOT` (default `/opt/pdk`), and `signoff`, the sign-off command installed on the machine. `signoff run` prints a verdict as its last line, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in `signoff/pending`. `.ci/run` installs the Debian packages it needs and calls `make check`.
