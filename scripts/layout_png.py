@@ -19,8 +19,8 @@ import klayout.lay as lay
 WIDTH = 900
 HEIGHT = 700
 
-# Layers left out of the picture
-# Implants, markers and the boundary hide the devices under them.
+# Layers shown in the picture
+# Implants, markers and the boundary stay hidden, since they cover the devices.
 SHOWN = {
     (64, 20): "nwell",
     (65, 20): "diff",
