@@ -12,7 +12,7 @@ LAYOUTS := $(DRAWN:%=build/layout/%.mag)
 CONFIGURATIONS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := $(basename $(notdir $(wildcard benches/*.sp)))
 
-.PHONY: all netlists layouts layout-pictures schematic-signoff typical tests signoff pending check crossings clean
+.PHONY: all netlists layouts model model-sweeps datasheet layout-pictures curves schematic-signoff typical tests signoff pending check crossings clean
 
 all: typical
 
@@ -43,6 +43,21 @@ build/layout/%.mag: layout/%.tcl
 		test -s $$view || { cat build/layout/$*.log; echo "layout: $$view was not written"; exit 1; }; \
 	done
 
+# Datasheet from its template and the last sign-off run
+# Run `make signoff` (or `signoff run signoff/bohea_rail.toml`) first.
+datasheet:
+	tclsh scripts/datasheet.tcl doc/datasheet.in.md build/signoff/bohea_rail/spec/values.csv \
+		signoff/pending doc/datasheet.md
+
+# Verilog-A model, compiled by OpenVAF
+model: build/model/bohea_rail.osdi
+
+build/model/bohea_rail.osdi: model/bohea_rail.va
+	@mkdir -p build/model
+	@echo "model: $<"
+	@openvaf $< -o $@ > build/model/openvaf.log 2>&1 || { cat build/model/openvaf.log; exit 1; }
+	@test -s $@ || { echo "model: $@ was not written"; exit 1; }
+
 # Layout pictures for the datasheet, committed in doc/
 PYTHON_EXE ?= python3
 LAYER_PROPERTIES := $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp
@@ -50,8 +65,35 @@ LAYER_PROPERTIES := $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp
 layout-pictures: $(LAYOUTS)
 	$(PYTHON_EXE) scripts/layout_png.py $(LAYER_PROPERTIES) doc $(DRAWN:%=build/layout/%.gds)
 
+# Typical curves for the datasheet, committed in doc/
+# Each run gets its own --out folder under build/curves, since two runs of one
+# bench need their own; the benches write their curves there with wrdata.
+CURVES_CONFIGURATION := signoff/bohea_rail.toml
+CURVES_CORES ?= 2
+CURVES_RUNS := noise@noise psrr@psrr loadstep@loadstep startup@startup \
+	stability_0ma@stability@0 stability_1ma@stability@0.001 stability_5ma@stability@0.005
+
+curves: netlists layouts
+	@mkdir -p build/curves
+	@for run in $(CURVES_RUNS); do \
+		IFS=@ read -r name bench iload <<< "$$run"; \
+		at=$${iload:+--at iload=$$iload}; \
+		log=build/curves/$$name.log; \
+		echo "curves: $$bench at tt$${at:+ $$at} into build/curves/$$name"; \
+		signoff sim -j $(CURVES_CORES) $(CURVES_CONFIGURATION) $$bench --corner tt $$at --out build/curves/$$name > $$log 2>&1 \
+			|| { cat $$log; echo "curves: $$bench did not run to its end, see $$log"; exit 1; }; \
+		grep "^$$bench tt" $$log || { echo "curves: $$bench printed no figures, see $$log"; exit 1; }; \
+	done
+	tclsh scripts/plot_curves.tcl $(CURVES_CONFIGURATION) build/curves doc
+
+# Long sweeps on the model, outside CI
+# Each corner's parameters come from one model_psrr run into
+# build/model_sweeps/CORNER; the tables and plots are written into doc/.
+model-sweeps: netlists layouts model
+	tclsh scripts/model_sweeps.tcl build/model_sweeps doc
+
 # Typical corner, one bench after another, then its results table
-typical: netlists layouts
+typical: netlists layouts model
 	@for bench in $(BENCHES); do \
 		echo "typical: $$bench"; \
 		signoff sim signoff/bohea_rail.toml $$bench --corner tt > build/typical.$$bench.log 2>&1 \
@@ -66,7 +108,7 @@ tests:
 	tclsh tests/all.tcl
 
 # Sign-off of every configuration
-signoff: netlists layouts
+signoff: netlists layouts model
 	@for configuration in $(CONFIGURATIONS); do \
 		echo "signoff: $$configuration"; \
 		signoff run $$configuration; \
@@ -76,7 +118,7 @@ pending:
 	@echo "Open items in signoff/pending:"
 	@cat signoff/pending
 
-check: netlists layouts tests signoff pending
+check: netlists layouts model tests signoff pending
 
 # Sign-off of the schematics alone, outside CI
 # A copy of the configuration without its [[cell]] layout entries, named

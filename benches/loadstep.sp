@@ -31,7 +31,7 @@ XRcopy copy 0 0 sky130_fd_pr__res_high_po_0p69 l=62
 
 .control
 set num_threads=1
-save v(vin) v(vout) v(vref) v(xdut.xea.diode_source) v(xdut.xea.output_source) i(vcopy)
+save v(vin) v(vout) v(vref) v(xdut.xea.diode_source) v(xdut.xea.output_source) i(vcopy) @iload[current]
 echo "loadstep: 65 us transient from the 0.5 mA operating point"
 tran 10n 65u
 
@@ -81,6 +81,12 @@ if down_peak > up_peak
   let deviation_mv = down_peak * 1e3
 end
 print deviation_mv
+
+* Step waveforms for the datasheet
+set wr_singlescale
+set wr_vecnames
+wrdata load_step.txt v(vout) @iload[current]
+echo "loadstep: wrote load_step.txt, vout and load current against time"
 .endc
 
 .end

@@ -58,6 +58,16 @@ echo "psrr: AC run at 10 kHz"
 ac lin 1 10k 10k
 let psrr_db = -db(v(vout) / v(vin))
 print psrr_db
+
+* Rejection curve for the datasheet
+* A second sweep after psrr_db is printed, so the figure stays the 10 kHz one.
+echo "psrr: AC run from 10 Hz to 100 MHz"
+ac dec 20 10 100meg
+let rejection_db = -db(v(vout) / v(vin))
+set wr_singlescale
+set wr_vecnames
+wrdata supply_rejection.txt rejection_db
+echo "psrr: wrote supply_rejection.txt, rejection in dB against frequency"
 .endc
 
 .end

@@ -108,6 +108,14 @@ if crossings = 0
 end
 echo "stability: unity crossings found: $&crossings"
 print dc_gain_db ugf_mhz pm_deg
+
+* Loop gain curve for the datasheet
+* The load current column tells the runs at 0, 1 and 5 mA apart.
+let load_current = 0 * freq + @iload[dc]
+set wr_singlescale
+set wr_vecnames
+wrdata loop_gain.txt gain_db phase_deg load_current
+echo "stability: wrote loop_gain.txt, loop gain in dB and phase in degrees against frequency"
 .endc
 
 .end

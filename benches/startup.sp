@@ -98,6 +98,12 @@ if abs(offset_5ma_mv) > error_mv
   let error_mv = abs(offset_5ma_mv)
 end
 print settle_us overshoot_mv error_mv
+
+* Start-up waveforms for the datasheet
+set wr_singlescale
+set wr_vecnames
+wrdata startup.txt v(vin) v(vout)
+echo "startup: wrote startup.txt, vin and vout against time"
 .endc
 
 .end

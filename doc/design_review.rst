@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed before design work by reviewers who had no part in it. They worked concrete cases through it by hand and reported only faults they could show. A second review of the plan added SR1 and SR2. Findings N1 to N3 were found later, in the first-cut simulations, and changed the plan. The first cut was then reviewed as netlists over the five corners (R1 to R3), with the plan's next steps (NR1 to NR5), and the folded output branch that R1 called for was reviewed before it was built (FR1 to FR4).
 
-Each result below comes from the sign-off of the schematics alone (``make schematic-signoff``, the same figures as ``signoff run signoff/bohea_rail.toml`` before the core was drawn), or from the named case in ``tests/cases`` run by ``make crossings``, and says which. SR1, NR4 and NR5 are covered by the drawn core and name their runs: ``signoff run signoff/bohea_rail.toml`` with ldo_ea and ldo_bias extracted, and ``signoff run signoff/ldo_ea.toml``. The corners are tt (1.8 V, 27 C), slow_cold (ss, 1.6 V, -40 C, high passives), fast_hot (ff, 1.98 V, 125 C, low passives), sf_cold (sf, 1.6 V, -40 C, high passives) and fs_hot (fs, 1.98 V, 125 C, low passives).
+Each result below comes from the sign-off of the schematics alone (``make schematic-signoff``, the same figures as ``signoff run signoff/bohea_rail.toml`` before the core was drawn), or from the named case in ``tests/cases`` run by ``make crossings``, and says which. SR1, NR3, NR4 and NR5 are covered by the drawn core and name their runs: ``signoff run signoff/bohea_rail.toml`` with ldo_ea and ldo_bias extracted, and ``signoff run signoff/ldo_ea.toml``. The corners are tt (1.8 V, 27 C), slow_cold (ss, 1.6 V, -40 C, high passives), fast_hot (ff, 1.98 V, 125 C, low passives), sf_cold (sf, 1.6 V, -40 C, high passives) and fs_hot (fs, 1.98 V, 125 C, low passives).
 
 .. list-table::
    :header-rows: 1
@@ -128,7 +128,7 @@ Each result below comes from the sign-off of the schematics alone (``make schema
      - The model's amplifier parameters, taken with the gate at 1.2 V, differ from the loop's at sf_cold.
      - blocks model_psrr
      - Each block is biased where the regulator holds it at 5.1 mA.
-     - Not built yet: covered by the model and its command bench model_psrr, pending as items model and bohea_rail:spec:model_psrr.
+     - signoff run signoff/bohea_rail.toml: the command bench model_psrr biases ldo_pass at 5 mA of load and ldo_ea with its gate at the pass block's voltage for it (0.390 V at sf_cold, 0.775 V at tt), with vbn from ldo_bias, and the model carries the gate's supply current. model_psrr: 0.03 to 0.32 dB, worst at sf_cold. Met.
    * - NR4
      - ldo_ea's analog configuration with vbn held at its tt value judges another amplifier.
      - the row passes on the wrong circuit
@@ -153,7 +153,7 @@ Each result below comes from the sign-off of the schematics alone (``make schema
      - vbn's ripple, copied into the sink and the standing source, puts a supply current on the gate.
      - blocks model_psrr, costs margin on psrr
      - The standing source and the sink are copied from one reference branch: Mpa's diode sets the standing bias, and Mpb copies it into Mnb's diode, which sets the sink.
-     - psrr 44.2 dB at tt and 41.95 dB at sf_cold, 2.2 dB apart, of which the gm1 ratio (126.5 uS against 102.9 uS) explains 1.8 dB and high passives the rest. Met. The model part is pending with the model.
+     - psrr 44.2 dB at tt and 41.95 dB at sf_cold, 2.2 dB apart, of which the gm1 ratio (126.5 uS against 102.9 uS) explains 1.8 dB and high passives the rest. Met. model_psrr (signoff run signoff/bohea_rail.toml) takes the gate's current from vin and from vbn, with vbn's ripple from the bias block, and holds the model within 0.32 dB of the transistors. Met.
    * - FR4
      - The folding node rests 0.3 V below vin while the mirror diode drops 0.47 V to 0.85 V, so the mirror's output device carries less than the diode.
      - costs margin on accuracy

@@ -52,7 +52,10 @@ All figures come from one `signoff run signoff/bohea_rail.toml` with ldo_ea and 
 | start-up overshoot with the filter already charged | at most 120 mV | 93.1 mV | sf_cold | met |
 | regulation at 0 and 5 mA | at most 15 mV | 3.2 mV | fs_hot | met (1.1 mV at tt) |
 | noise integrator against kT/C | within 5 % | -0.006 % | every corner | met |
-| model PSRR against transistors | within 2 dB | | | not built |
+| model PSRR less the transistors', 10 kHz, 5 mA | within 2 dB | 0.32 dB | sf_cold | met (model) |
+| model PSRR, 10 kHz, 5 mA | at least 40 dB (own row) | 42.10 dB | slow_cold | met (model) |
+
+The two model rows come from the Verilog-A model in the same run: the command bench model_psrr simulates the four blocks alone at each corner, fits the model's parameters to them and runs the model beside the transistor psrr deck. The planted fault fourfold_compensation_capacitor (Cc placed as four units) fails both psrr (30.2 dB) and the model's own row (30.6 dB), so the model follows the blocks. The run ends SIGNOFF PASS.
 
 The drawn cells are signed off alone too, each at tt, slow_cold and fast_hot on its extracted netlist:
 
@@ -62,6 +65,8 @@ The drawn cells are signed off alone too, each at tt, slow_cold and fast_hot on 
 | signoff/ldo_bias.toml | zero errors | 9 devices, 3 ports match | bias start-up 8.65 us at slow_cold, at most 20 us | none | SIGNOFF PASS |
 
 The psrr and accuracy benches also print the ref device's Vds, the folding node less the tail, which must stay above 0.3 V. With the core extracted it is 0.73 V at sf_cold in the psrr run and 667 mV or more over every mismatch sample of the accuracy runs.
+
+The datasheet, `doc/datasheet.md`, gives every figure over the five corners with its source and run, the typical curves, both layouts and how to connect the regulator. The guide Behavioural model, `doc/model.md`, gives the model's equations, its block runs and its agreement with the transistors, and the guide Model sweeps, `doc/model_sweeps.md`, the long sweeps on it.
 
 `signoff/pending` lists every row and part that is not met or not built yet, with its reason, and CI prints it. The design-review findings and their runs are in `doc/design_review.rst`, and each design failure met so far has a note in `doc/notes/`.
 
@@ -85,8 +90,19 @@ and the whole check, as CI does, with
 
     make check
 
-`make check` netlists the schematics into `build/netlist`, draws the layouts into `build/layout`, runs the Tcl tests (`tclsh tests/all.tcl`, ending in a line `N passed, N failed`), runs `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`. `make crossings` runs each block's shortest bench at the crossings of the ranges and the design-review cases, outside CI; their results are in `doc/crossings.md`. `make schematic-signoff` runs the sign-off on the schematics alone, and `make layout-pictures` redraws the layout pictures in doc/.
+`make check` netlists the schematics into `build/netlist`, draws the layouts into `build/layout`, compiles the model into `build/model`, runs the Tcl tests (`tclsh tests/all.tcl`, ending in a line `N passed, N failed`), runs `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`.
+
+These targets run outside CI:
+
+| target | what it does | results |
+|---|---|---|
+| `make curves` | runs noise, psrr, loadstep, startup and stability (at 0, 1 and 5 mA) at tt with the core extracted, through `signoff sim ... --out build/curves/NAME`, and draws them with scripts/plot_curves.tcl; each picture names its run below the plot | the PNG curves in doc/ |
+| `make model-sweeps` | runs model_psrr at each corner for the model's parameters, then PSRR and noise from 10 Hz to 10 MHz, vin ripple and a load-step train on the model, beside the transistor figures (scripts/model_sweeps.tcl) | `doc/model_sweeps.md` and its PNGs, written by the script |
+| `make datasheet` | fills `doc/datasheet.in.md` with the figures of the last `signoff run signoff/bohea_rail.toml` (scripts/datasheet.tcl) | `doc/datasheet.md` |
+| `make crossings` | each block's shortest bench at the crossings of the ranges and the design-review cases | `doc/crossings.md` |
+| `make schematic-signoff` | the sign-off on the schematics alone | the guide Layout of the core |
+| `make layout-pictures` | the layout pictures | `doc/ldo_ea_layout.png`, `doc/ldo_bias_layout.png` |
 
 ## Tools
 
-The project needs GNU make, Tcl 8.6 with tcltest, ngspice, xschem, Magic, Netgen and KLayout (its Python module, in `$PYTHON_EXE`, for the pictures only), the sky130A kit under `PDK_ROOT` (default `/opt/pdk`), and `signoff`, the sign-off command installed on the machine. `signoff run` prints a verdict as its last line, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in `signoff/pending`. `.ci/run` installs the Debian packages it needs and calls `make check`.
+The project needs GNU make, Tcl 8.6 with tcltest, ngspice, OpenVAF (for the model), xschem, Magic, Netgen and KLayout (its Python module, in `$PYTHON_EXE`, for the layout pictures only), gnuplot with the pngcairo terminal (for `make curves` and `make model-sweeps` only), the sky130A kit under `PDK_ROOT` (default `/opt/pdk`), and `signoff`, the sign-off command installed on the machine. `signoff run` prints a verdict as its last line, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in `signoff/pending`. `.ci/run` installs the Debian packages it needs and calls `make check`.

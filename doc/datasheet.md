@@ -1,0 +1,122 @@
+# bohea-rail datasheet
+
+<!-- Written by scripts/datasheet.tcl (make datasheet) from datasheet.in.md and build/signoff/bohea_rail/spec/values.csv. Edit the template, not this file. -->
+
+bohea-rail is a capacitor-less 1.2 V linear regulator on SKY130 for the VCO and charge pump of a clock-and-data-recovery PLL. You feed it 1.6 V to 1.98 V and a 1.2 V reference, and it gives you 0 to 5 mA at 1.2 V from -40 C to 125 C with 100 pF on chip and no capacitor outside. Its error amplifier is a single stage with a long-channel nfet pair (200/10 per side) in unity-gain feedback, so no divider multiplies the pair's flicker noise, and the reference reaches the pair through an RC filter of about 2 MOhm and 60 pF. The integrated output noise from 100 Hz to 100 kHz stays under 15 uVrms at every corner.
+
+## Block diagram
+
+```
+ vin ──┬──────────────────┬──────────────────────────┬──────────────
+       │                  │                          │
+  ┌────┴─────┐  vbn  ┌────┴──────┐   gate      ┌─────┴──────┐
+  │ ldo_bias ├──────►│  ldo_ea   ├────────────►│  ldo_pass  ├──┬── vout ──► load
+  │ beta mult│       │ nfet pair │             │ pfet pass  │  │
+  │ start-up ├──────►│ lvt load  │             │ Cc+Rz+Cz   │  │
+  │          │       │ folded out│             │ 100 pF     │  │
+  └────┬─────┘  vbn  └─┬───────┬─┘             │ bleed      │  │
+       │        ref_f  │       │ fb            └─────┬──────┘  │
+ vref ─┼──►┌────────────┴┐      └──── vsense ◄────────┼─────────┘ (tied at the load)
+       │   │ ldo_filter  │                           │
+       │   │ R + 60 pF   │                           │
+ vss ──┴───┴─────────────┴───────────────────────────┴──────────────
+```
+
+| block | what it does |
+|---|---|
+| ldo_bias | beta multiplier with a start-up injector; 2.5 uA units on vbn |
+| ldo_filter | 2.2 MOhm of res_high_po and 60 pF of MIM between vref and the pair |
+| ldo_ea | nfet input pair, degenerated lvt mirror, folded output branch to the pass gate, start-up clamp, pull-up on vsense |
+| ldo_pass | pfet pass device of 3 mm, Miller Cc with Rz and Cz, 100 pF output MIM, 120 uA bleed |
+
+## Pins
+
+| pin | direction | what you connect |
+|---|---|---|
+| vin | supply | 1.6 V to 1.98 V |
+| vss | ground | 0 V |
+| vref | input | 1.2 V from the bandgap, through at most 10 kOhm |
+| vout | output | the VCO and charge pump; 1.2 V, 0 to 5 mA |
+| vsense | input | vout, at the load |
+
+## Operating conditions
+
+| condition | minimum | maximum | unit |
+|---|---|---|---|
+| input voltage vin | 1.6 | 1.98 | V |
+| junction temperature | -40 | 125 | C |
+| load current | 0 | 5 | mA |
+| reference vref | 1.2 | 1.2 | V |
+| load capacitance beyond the 100 pF on chip | 0 | 20 | pF |
+
+## Electrical characteristics
+
+Minimum and maximum are taken over the five corners: tt (1.8 V, 27 C), slow_cold (ss, 1.6 V, -40 C, high passives), fast_hot (ff, 1.98 V, 125 C, low passives), sf_cold (sf, 1.6 V, -40 C, high passives) and fs_hot (fs, 1.98 V, 125 C, low passives). Typical is tt. The source column says where each figure comes from:
+
+- **extracted, run E**: `signoff run signoff/bohea_rail.toml`, with ldo_ea and ldo_bias extracted from their layouts (capacitance only) and ldo_filter and ldo_pass as schematics.
+- **model, run E**: the Verilog-A model in the same run, its parameters taken from block runs at each corner by the command bench model_psrr.
+
+Accuracy figures are the 3-sigma bounds of 40 mismatch samples at each corner; typical is the middle of tt's two bounds.
+
+| parameter | conditions | min | typ | max | unit | source |
+|---|---|---|---|---|---|---|
+| integrated output noise | 100 Hz to 100 kHz, 5 mA | 10.6 | 12.3 | 14.6 | uVrms | extracted, run E |
+| supply rejection | 10 kHz, 5 mA | 41.9 | 44.1 | 45.8 | dB | extracted, run E |
+| supply rejection of the model | 10 kHz, 5 mA | 42.1 | 44.2 | 45.8 | dB | model, run E |
+| model less transistors, supply rejection | 10 kHz, 5 mA | 0.0331 | 0.101 | 0.323 | dB | model, run E |
+| phase margin | no load | 52.4 | 53.6 | 55.8 | deg | extracted, run E |
+| phase margin | 1 mA | 78.5 | 83.2 | 86.1 | deg | extracted, run E |
+| phase margin | 5 mA | 84.8 | 88.7 | 89.5 | deg | extracted, run E |
+| phase margin | no load, 20 pF at vout | 49.6 | 50.6 | 52.6 | deg | extracted, run E |
+| load-step excursion | 0.5 to 5 mA and back, 1 us edges | 40.8 | 41.0 | 50.5 | mV | extracted, run E |
+| load-step excursion | as above, 20 pF at vout | 40.5 | 41.4 | 50.8 | mV | extracted, run E |
+| output less vref | no load, 3 sigma of mismatch | -1.63 | 1.25 | 4.62 | mV | extracted, run E |
+| output less vref | 5 mA, 3 sigma of mismatch | -4.82 | 0.983 | 4.37 | mV | extracted, run E |
+| output error after start-up | 0 and 5 mA, no mismatch | 1.07 | 1.07 | 3.18 | mV | extracted, run E |
+| input current | no load, bleed included; tt only | - | 146 | - | uA | extracted, run E |
+| start-up time to within 15 mV | 10 us vin ramp, vref ramping | 493 | 609 | 746 | us | extracted, run E |
+| start-up overshoot | 10 us vin ramp, vref ramping | 0 | 0 | 0 | mV | extracted, run E |
+| start-up overshoot | vref up before vin | 22.0 | 77.4 | 93.1 | mV | extracted, run E |
+| bias start-up time | 10 us vin ramp | 6.55 | 6.98 | 8.81 | us | extracted, run E |
+| amplifier 1/f corner | amplifier as a buffer | 3.89 | 5.01 | 7.65 | kHz | extracted, run E |
+| amplifier load gm over pair gm | noise-weighted | 0.251 | 0.252 | 0.277 |  | extracted, run E |
+
+The long sweeps on the model (PSRR and noise from 10 Hz to 10 MHz, vin ripple in the time domain, load-step trains) are in the guide Model sweeps, with their own runs.
+
+## Typical curves
+
+All at tt with the core extracted, from `make curves`, which runs the benches through `signoff sim` and draws them with scripts/plot_curves.tcl; each plot names its run below it.
+
+- The supply rejection falls from 70 dB at 100 Hz to 44 dB at 10 kHz and is gone above the loop's crossover, near 2 MHz. Near 10 MHz vout carries about 3.5 times the ripple on vin (-11 dB), so keep the supply clean there.
+- Below the filter's pole, about 1.2 kHz, the output noise density is the filter resistor's, about 0.2 uV/sqrt(Hz); above it the density falls to the amplifier's white level, about 25 nV/sqrt(Hz), with its 1/f noise between.
+- The loop gain crosses 0 dB near 2 MHz at every load; the margin is least at no load.
+- At start-up, vout stays at 0 V until the start-up clamp lets go, about 0.2 ms after vin, then follows the filtered reference and settles within 15 mV by 0.61 ms at tt.
+
+| | |
+|---|---|
+| ![Supply rejection against frequency](psrr_vs_frequency.png) | ![Output noise density](output_noise_density.png) |
+| ![Loop gain and phase at 0, 1 and 5 mA](loop_gain.png) | ![Load step](load_step.png) |
+| ![Start-up on a 10 us ramp](startup.png) | |
+
+Layouts of the drawn cells, from `make layout-pictures`:
+
+| ldo_ea, 175.1 x 135.5 um | ldo_bias, 24 x 90 um |
+|---|---|
+| ![ldo_ea layout](ldo_ea_layout.png) | ![ldo_bias layout](ldo_bias_layout.png) |
+
+## Application
+
+- **vsense.** Tie vsense to vout at the load, with its own wire, so the loop regulates where the current is drawn. Left open, a pull-up of about 0.2 uA on vsense turns the pass device off: in the case dr9_vsense_open of `make crossings` (schematic) vout is under 0.1 mV at 1 ms, after a peak of up to 348 mV during the input ramp, before the bias runs.
+- **Load capacitance.** vout carries 100 pF on chip. You may add up to 20 pF at the load: the phase margin and the load step above are also signed off with 20 pF. Do not add a large capacitor outside: the loop is compensated for its own output capacitance.
+- **Reference.** Drive vref from a 1.2 V source of at most 10 kOhm. The filter's 2 MOhm sets a time constant of about 130 us, so vout follows a step of vref slowly; start-up takes up to 0.75 ms.
+- **Supply.** The input current at no load, 146 uA at tt (run E), is mostly the bleed, 120 uA at tt in model_psrr's pass block run; the bias and the amplifier draw the other 26 uA.
+
+## Unmet and open items
+
+Every item still open in the sign-off, with its best figure and reason, as signoff/pending lists it:
+
+- `chopped_amplifier`: the chopped error amplifier that moves the flicker corner below 1 kHz is not built yet
+- `vin_dip`: outside CI, on the schematic: design-review case DR7 with vin dipping to 1.3 V overshoots by 352.5 mV at ss_cold_low, 396.4 mV at sf_cold_low and 129.6 mV at ff_passives_high against 120 mV; the release replica cannot tell 1.3 V from 1.6 V at sf_cold under mismatch, three attempts are in the note "Input dip at the cold corners"
+- `crossings`: outside CI, on the schematic: the ea_noise buffer bench holds the gate at 1.2 V, above the folding level at 1.6 V and 125 C, and reads a flicker corner of 24.3 kHz at ff, 11.8 kHz at ss and 10.6 kHz at sf there, 11.1 kHz at ss and 10.4 kHz at sf at -40 C with low passives, against 10 kHz; the whole regulator's output noise at those crossings is 10.8 to 14.5 uVrms
+
+The stretch goals that are printed but gate nothing: the supply rejection stretch of 46 dB is missed (worst corner in the table above); the noise stretch of 15 uVrms is met.

@@ -1,0 +1,133 @@
+# Model sweeps
+
+*scripts/model_sweeps.tcl wrote this file in a run of `make model-sweeps`. Do not edit it by hand, because the next run overwrites it.*
+
+The sweeps below run the Verilog-A model of bohea-rail, which stands for the whole regulator with the ports of its top level, over records too long for CI: supply rejection and output noise density from 10 Hz to 10 MHz, supply ripple in the time domain and a train of load pulses shaped like the charge pump's. Each corner's model takes its parameters from one run of the model_psrr bench, which simulates the four blocks alone at that corner (architecture, section Model). Figures from the transistors come from `signoff sim` with the core extracted (ldo_ea and ldo_bias) and ldo_filter and ldo_pass as schematics. Each table says which figures come from the model and which from the transistors, and the section on runs at the end gives the commands.
+
+You make them with
+
+    make model-sweeps
+
+It builds the netlists, layouts and model, runs model_psrr, psrr at no load and noise under `signoff sim` at each corner, then 12 model runs a corner, at most three ngspice runs at once and one thread each. The target stops with an error when a simulation fails, a file is missing or a line cannot be read. A figure that misses a limit does not stop it and is marked in bold below. The limits quoted are the specification's. Its rows hold the transistors, apart from the model's agreement at 10 kHz and 5 mA, so a model figure against a limit is for scale.
+
+## Corners
+
+| Corner | Process | vin (V) | Temperature (C) | Passives |
+|---|---|---|---|---|
+| tt | tt | 1.8 | 27 | typical |
+| slow_cold | ss | 1.6 | -40 | high |
+| fast_hot | ff | 1.98 | 125 | low |
+| sf_cold | sf | 1.6 | -40 | high |
+| fs_hot | fs | 1.98 | 125 | low |
+
+## Supply rejection
+
+Rejection from vin to vout, small-signal, at 10 kHz and over the sweep from 10 Hz to 10 MHz (20 points a decade), at 5 mA and at no load. The least rejection of the sweep is given with its frequency. The specification asks 40 dB of the transistors at 10 kHz and 5 mA, and the model within 2 dB of them there.
+
+| Corner | Model, 5 mA (dB) | Transistors, 5 mA (dB) | Model less transistors (dB) | Within 2 dB | Model, 0 mA (dB) | Transistors, 0 mA (dB) | Model less transistors (dB) | Transistors, 40 dB at 5 mA | Model least, 5 mA (dB) | Model least, 0 mA (dB) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 44.17 | 44.06 | 0.10 | yes | 44.31 | 44.13 | 0.18 | met | 1.8 at 10 MHz | 2.0 at 2.51 MHz |
+| slow_cold | 42.10 | 41.92 | 0.18 | yes | 42.35 | 42.01 | 0.34 | met | 1.4 at 10 MHz | 2.0 at 2 MHz |
+| fast_hot | 45.84 | 45.80 | 0.03 | yes | 45.91 | 44.53 | 1.37 | met | 2.2 at 10 MHz | 2.0 at 3.16 MHz |
+| sf_cold | 42.40 | 42.08 | 0.32 | yes | 42.67 | 42.14 | 0.53 | met | 1.8 at 10 MHz | 2.2 at 2 MHz |
+| fs_hot | 45.80 | 45.70 | 0.10 | yes | 45.84 | 43.91 | 1.92 | met | 2.1 at 10 MHz | 2.0 at 3.16 MHz |
+
+![Model supply rejection against frequency at every corner, 5 mA and 0 mA](model_sweeps_rejection.png)
+
+*Model, `make model-sweeps`, every corner, 5 mA solid and 0 mA dashed.*
+
+## Output noise
+
+Output noise density of the model at 5 mA from 10 Hz to 10 MHz (50 points a decade), integrated from 100 Hz to 100 kHz by the project's noise integrator, beside the transistor noise bench. The specification allows 30 uVrms.
+
+| Corner | Model (uVrms) | Transistors (uVrms) | Model less transistors (uVrms) | Model, 30 uVrms | Transistors, 30 uVrms |
+|---|---|---|---|---|---|
+| tt | 11.34 | 12.30 | -0.96 | met | met |
+| slow_cold | 9.87 | 10.65 | -0.78 | met | met |
+| fast_hot | 13.60 | 14.60 | -1.01 | met | met |
+| sf_cold | 9.87 | 10.64 | -0.78 | met | met |
+| fs_hot | 13.49 | 14.14 | -0.65 | met | met |
+
+![Model output noise density against frequency at every corner](model_sweeps_noise.png)
+
+*Model, `make model-sweeps`, every corner, 5 mA.*
+
+## Supply ripple
+
+A sine of 10 mV or 100 mV peak rides on the supply source at 5 mA, in a transient whose step is held to 1/200 of a period. Each run settles for a count of periods (4 at 1 kHz, 10 at 10 kHz, 50 at 100 kHz, 200 at 1 MHz) and is then measured over 4 whole periods. The input ripple is the peak-to-peak at the vin pin, after the source impedance, and the output ripple the peak-to-peak at vout over the same periods. The rejection is their ratio in dB, beside the model's small-signal figure at the same frequency and operating point. Every ripple run settled, its two halves differing by less than 1 %. The transient figure falls more than 1 dB from the small-signal one for slow_cold at 1 MHz and 100 mV (-1.70 dB), sf_cold at 1 kHz and 100 mV (-2.48 dB) and sf_cold at 1 MHz and 100 mV (-1.81 dB). At slow_cold, fast_hot, sf_cold and fs_hot the 100 mV ripple takes vin outside the input range of the corners, 1.6 V to 1.98 V.
+
+| Corner | Frequency | Amplitude (mV peak) | vin ripple (mV pp) | vout ripple (uV pp) | Transient (dB) | Small-signal (dB) | Transient less small-signal (dB) | Settled |
+|---|---|---|---|---|---|---|---|---|
+| tt | 1 kHz | 10 | 20.0 | 34.4 | 55.30 | 55.30 | 0.00 | yes |
+| tt | 1 kHz | 100 | 200.0 | 343.7 | 55.30 | 55.30 | 0.00 | yes |
+| tt | 10 kHz | 10 | 20.0 | 123.8 | 44.17 | 44.17 | 0.00 | yes |
+| tt | 10 kHz | 100 | 200.0 | 1238.0 | 44.17 | 44.17 | 0.00 | yes |
+| tt | 100 kHz | 10 | 20.0 | 1127.9 | 24.97 | 24.98 | 0.00 | yes |
+| tt | 100 kHz | 100 | 200.0 | 11306.9 | 24.95 | 24.98 | -0.02 | yes |
+| tt | 1 MHz | 10 | 20.0 | 8531.5 | 7.40 | 7.41 | -0.01 | yes |
+| tt | 1 MHz | 100 | 200.0 | 94126.6 | 6.55 | 7.41 | -0.86 | yes |
+| slow_cold | 1 kHz | 10 | 20.0 | 39.1 | 54.17 | 54.17 | 0.00 | yes |
+| slow_cold | 1 kHz | 100 | 200.0 | 431.3 | 53.33 | 54.17 | -0.85 | yes |
+| slow_cold | 10 kHz | 10 | 20.0 | 157.1 | 42.10 | 42.10 | 0.00 | yes |
+| slow_cold | 10 kHz | 100 | 200.0 | 1572.6 | 42.09 | 42.10 | -0.01 | yes |
+| slow_cold | 100 kHz | 10 | 20.0 | 1478.6 | 22.62 | 22.62 | 0.00 | yes |
+| slow_cold | 100 kHz | 100 | 200.0 | 14897.1 | 22.56 | 22.62 | -0.07 | yes |
+| slow_cold | 1 MHz | 10 | 20.0 | 9919.1 | 6.09 | 6.11 | -0.02 | yes |
+| slow_cold | 1 MHz | 100 | 200.1 | 120350.6 | 4.41 | 6.11 | -1.70 | yes |
+| fast_hot | 1 kHz | 10 | 20.0 | 29.2 | 56.73 | 56.73 | 0.00 | yes |
+| fast_hot | 1 kHz | 100 | 200.0 | 291.5 | 56.73 | 56.73 | 0.00 | yes |
+| fast_hot | 10 kHz | 10 | 20.0 | 102.1 | 45.84 | 45.84 | 0.00 | yes |
+| fast_hot | 10 kHz | 100 | 200.0 | 1021.3 | 45.84 | 45.84 | 0.00 | yes |
+| fast_hot | 100 kHz | 10 | 20.0 | 896.6 | 26.97 | 26.97 | 0.00 | yes |
+| fast_hot | 100 kHz | 100 | 200.0 | 8969.8 | 26.96 | 26.97 | 0.00 | yes |
+| fast_hot | 1 MHz | 10 | 20.0 | 7369.0 | 8.67 | 8.68 | 0.00 | yes |
+| fast_hot | 1 MHz | 100 | 200.0 | 75417.2 | 8.47 | 8.68 | -0.20 | yes |
+| sf_cold | 1 kHz | 10 | 20.0 | 33.3 | 55.57 | 55.57 | 0.00 | yes |
+| sf_cold | 1 kHz | 100 | 200.0 | 442.7 | 53.10 | 55.57 | -2.48 | yes |
+| sf_cold | 10 kHz | 10 | 20.0 | 151.8 | 42.40 | 42.40 | 0.00 | yes |
+| sf_cold | 10 kHz | 100 | 200.0 | 1519.4 | 42.39 | 42.40 | -0.01 | yes |
+| sf_cold | 100 kHz | 10 | 20.0 | 1457.1 | 22.75 | 22.75 | 0.00 | yes |
+| sf_cold | 100 kHz | 100 | 200.0 | 14690.0 | 22.68 | 22.75 | -0.07 | yes |
+| sf_cold | 1 MHz | 10 | 20.0 | 9736.8 | 6.25 | 6.27 | -0.02 | yes |
+| sf_cold | 1 MHz | 100 | 200.1 | 119651.9 | 4.46 | 6.27 | -1.81 | yes |
+| fs_hot | 1 kHz | 10 | 20.0 | 30.1 | 56.45 | 56.45 | 0.00 | yes |
+| fs_hot | 1 kHz | 100 | 200.0 | 301.0 | 56.45 | 56.45 | 0.00 | yes |
+| fs_hot | 10 kHz | 10 | 20.0 | 102.6 | 45.80 | 45.80 | 0.00 | yes |
+| fs_hot | 10 kHz | 100 | 200.0 | 1025.7 | 45.80 | 45.80 | 0.00 | yes |
+| fs_hot | 100 kHz | 10 | 20.0 | 893.0 | 27.00 | 27.00 | 0.00 | yes |
+| fs_hot | 100 kHz | 100 | 200.0 | 8934.1 | 27.00 | 27.00 | 0.00 | yes |
+| fs_hot | 1 MHz | 10 | 20.0 | 7364.9 | 8.68 | 8.68 | 0.00 | yes |
+| fs_hot | 1 MHz | 100 | 200.0 | 75373.3 | 8.48 | 8.68 | -0.20 | yes |
+
+![Model ripple rejection against frequency at every corner, both amplitudes](model_sweeps_ripple.png)
+
+*Model, `make model-sweeps`, every corner, 5 mA, transient.*
+
+## Load train
+
+The VCO's steady 3 mA carries the charge pump's pulses of 1 mA with 100 ps edges for the first 500 us, one every 10 us, lasting 1 ns, 10 ns and 100 ns in turn. From 500 us the load steps every 100 us with 1 us edges, to 0.5 mA, 5 mA, 0.5 mA, 5 mA and back to 3 mA, and the run ends at 1 ms. The pulses repeat every 10 us rather than at a CDR's reference rate of several MHz. At that spacing the loop settles between pulses, so each pulse is seen alone, and 1 ms takes about 50 000 points. A denser train adds its mean current to the load, which the large steps cover, whereas 1 ms at 10 MHz would take 10 000 pulses, each with its own breakpoints.
+
+A pulse's deviation is the largest output move from the level before the train, a step's the largest move from the level in the microsecond before it. The drift is the output at the end of the train less the level before it. The settled error is the output less the reference over the last microsecond, at 3 mA, and the end shift the output there less the level before the train. The specification's load step limit (120 mV) and output error limit (15 mV) are quoted for scale.
+
+| Corner | 1 ns pulse (mV) | 10 ns pulse (mV) | 100 ns pulse (mV) | Train drift (uV) | Largest step (mV) | Worst move, 120 mV | Settled error (mV) | Settled error, 15 mV | End shift (uV) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 9.72 | 39.83 | 39.16 | 0.00 | 38.83 | within | 0.848 | within | 0.44 |
+| slow_cold | 8.62 | 35.08 | 34.34 | 0.01 | 41.80 | within | 1.715 | within | 0.36 |
+| fast_hot | 11.03 | 45.05 | 44.64 | 0.01 | 36.71 | within | -1.497 | within | 0.51 |
+| sf_cold | 8.61 | 34.80 | 34.12 | 0.01 | 43.01 | within | 2.193 | within | 0.39 |
+| fs_hot | 11.03 | 45.36 | 44.90 | 0.01 | 36.73 | within | -2.975 | within | 0.47 |
+
+![Model load train at tt, load current and output](model_sweeps_load_train.png)
+
+*Model, `make model-sweeps`, corner tt. Each 0.5 us is drawn as its least and greatest value, so the pulses show.*
+
+## Runs
+
+| Figure | Source | Run |
+|---|---|---|
+| Model figures in every table and plot | model | `make model-sweeps`, decks psrr_sweep.sp, noise_sweep.sp, ripple.sp and load_train.sp in benches/model, at the corner of the row or curve, with the .model card in build/model_sweeps/CORNER/spec/model_psrr/CORNER |
+| Transistors, PSRR at 5 mA | transistors, core extracted | `signoff sim signoff/bohea_rail.toml model_psrr --corner CORNER --out build/model_sweeps/CORNER`, its transistor_psrr_db |
+| Transistors, PSRR at no load | transistors, core extracted | `signoff sim signoff/bohea_rail.toml psrr --corner CORNER --at iload=0 --out build/model_sweeps/transistor_psrr_0ma/CORNER` |
+| Transistors, noise | transistors, core extracted | `signoff sim signoff/bohea_rail.toml noise --corner CORNER --out build/model_sweeps/transistor_noise/CORNER` |
+
+The model decks drive vin through 1 Ohm and 1 nH and vref through 10 kOhm, as the transistor benches do, and void a run whose output sits more than 50 mV from the reference. Each model run's deck and log are in build/model_sweeps/model/CORNER/RUN.
