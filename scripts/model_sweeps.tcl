@@ -198,46 +198,11 @@ proc sweeps::check_log {path} {
 }
 
 # Reading a wrdata file
-# Written under wr_singlescale and wr_vecnames: a header of names, then one
-# row of numbers a point. Returns a dict from each column to its values.
-
+# The shared reader, and a first column that rises from point to point.
 proc sweeps::read_table {path columns} {
-    set text [::reading::text $path "file"]
-    if {[string trim $text] eq ""} {
-        Fail "file '$path' is empty"
-    }
-    # wrdata ends every line with a newline, so a file without one was cut off
-    if {[string index $text end] ne "\n"} {
-        Fail "file '$path' ends in a cut-off line"
-    }
-    set lines [split [string range $text 0 end-1] "\n"]
-    set header [regexp -all -inline {\S+} [lindex $lines 0]]
-    if {$header ne $columns} {
-        Fail "file '$path' line 1: expected the header '[join $columns]',\
-            found '[string trim [lindex $lines 0]]'"
-    }
-    set table [dict create]
-    foreach column $columns {
-        dict set table $column {}
-    }
-    set lineNumber 1
-    foreach line [lrange $lines 1 end] {
-        incr lineNumber
-        set fields [regexp -all -inline {\S+} $line]
-        if {[llength $fields] != [llength $columns]} {
-            Fail "file '$path' line $lineNumber: expected [llength $columns] fields,\
-                found [llength $fields]"
-        }
-        foreach column $columns field $fields {
-            dict lappend table $column [::reading::number $field "file '$path' line $lineNumber, $column"]
-        }
-    }
-    if {$lineNumber < 3} {
-        Fail "file '$path' has fewer than 2 points"
-    }
-    set scale [dict get $table [lindex $columns 0]]
+    set table [::reading::table $path $columns]
     set previous -inf
-    foreach value $scale {
+    foreach value [dict get $table [lindex $columns 0]] {
         if {!($value > $previous)} {
             Fail "file '$path': [lindex $columns 0] does not rise at $value"
         }

@@ -42,54 +42,6 @@ proc curves::say {message} {
     flush stdout
 }
 
-# Reading a wrdata file
-
-# The file is the one that wrdata writes under wr_singlescale and wr_vecnames:
-# a header of vector names, then one row of numbers per point. Returns a dict
-# from each expected column name to its list of values.
-proc curves::read_table {path columns} {
-    set text [::reading::text $path "file"]
-    if {[string trim $text] eq ""} {
-        Fail "file '$path' is empty"
-    }
-    # wrdata ends every line with a newline, so a file without one was cut off
-    if {[string index $text end] ne "\n"} {
-        Fail "file '$path' ends in a cut-off line (no line end)"
-    }
-
-    set lines [split [string range $text 0 end-1] "\n"]
-    set header [regexp -all -inline {\S+} [lindex $lines 0]]
-    if {[llength $header] != [llength $columns]
-            || [join $header "\n"] ne [join $columns "\n"]} {
-        Fail "file '$path' line 1: expected the header '[join $columns]',\
-            found '[string trim [lindex $lines 0]]'"
-    }
-
-    set table [dict create]
-    foreach column $columns {
-        dict set table $column {}
-    }
-    set lineNumber 1
-    foreach line [lrange $lines 1 end] {
-        incr lineNumber
-        set where "file '$path' line $lineNumber"
-        set fields [regexp -all -inline {\S+} $line]
-        if {[llength $fields] != [llength $columns]} {
-            Fail "$where: expected [llength $columns] fields\
-                ([join $columns {, }]), found [llength $fields]:\
-                '[string trim $line]'"
-        }
-        foreach column $columns field $fields {
-            dict lappend table $column [::reading::number $field "$where: $column"]
-        }
-    }
-    if {$lineNumber < 3} {
-        Fail "file '$path' has [expr {$lineNumber - 1}] data points,\
-            at least 2 are needed for a curve"
-    }
-    return $table
-}
-
 # Scale checks
 
 # A scale must rise from point to point; a frequency scale must also be
@@ -351,7 +303,7 @@ proc curves::draw {scriptFolder outputFolder png script} {
 proc curves::read_run_file {curvesFolder name file columns} {
     set path [file join [run_folder $curvesFolder $name] $file]
     say "reading $path"
-    set table [read_table $path $columns]
+    set table [::reading::table $path $columns]
     set scale [lindex $columns 0]
     set values [dict get $table $scale]
     say [format "read %d points, %s from %g to %g" [llength $values] \

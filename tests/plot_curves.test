@@ -50,58 +50,6 @@ set schematicCells {
 }
 set rejection " frequency         rejection_db     \n 1.0e+01  7.04e+01 \n 1.0e+02  6.90e+01 \n"
 
-# Reading a wrdata file
-
-test read-1 {a wrdata file gives its columns} -body {
-    set path [write_text [file join $scratchFolder good.txt] $rejection]
-    curves::read_table $path {frequency rejection_db}
-} -result {frequency {10.0 100.0} rejection_db {70.4 69.0}}
-
-test read-2 {vector names with brackets match the header} -body {
-    set path [write_text [file join $scratchFolder step.txt] \
-        " time  v(vout)  @iload\[current\] \n 0 1.2 5e-4 \n 1e-9 1.2 5e-4 \n"]
-    dict get [curves::read_table $path {time v(vout) @iload[current]}] \
-        @iload\[current\]
-} -result {0.0005 0.0005}
-
-test read-3 {a missing file fails} -body {
-    curves::read_table [file join $scratchFolder absent.txt] {frequency rejection_db}
-} -returnCodes error -match glob -result "*does not exist or is not readable"
-
-test read-4 {an empty file fails} -body {
-    set path [write_text [file join $scratchFolder empty.txt] ""]
-    curves::read_table $path {frequency rejection_db}
-} -returnCodes error -match glob -result "*is empty"
-
-test read-5 {a header alone is no curve} -body {
-    set path [write_text [file join $scratchFolder header.txt] " frequency rejection_db \n"]
-    curves::read_table $path {frequency rejection_db}
-} -returnCodes error -match glob -result "*has 0 data points*"
-
-test read-6 {an unparsed number fails with its line} -body {
-    set path [write_text [file join $scratchFolder nan.txt] \
-        " frequency rejection_db \n 10 70 \n 100 nan \n"]
-    curves::read_table $path {frequency rejection_db}
-} -returnCodes error -match glob -result "*line 3: rejection_db is not a finite number: 'nan'"
-
-test read-7 {a short line fails} -body {
-    set path [write_text [file join $scratchFolder short.txt] \
-        " frequency rejection_db \n 10 70 \n 100 \n"]
-    curves::read_table $path {frequency rejection_db}
-} -returnCodes error -match glob -result "*line 3: expected 2 fields*"
-
-test read-8 {a cut-off last line fails} -body {
-    set path [write_text [file join $scratchFolder cut.txt] \
-        " frequency rejection_db \n 10 70 \n 100 6"]
-    curves::read_table $path {frequency rejection_db}
-} -returnCodes error -match glob -result "*cut-off line*"
-
-test read-9 {another header fails} -body {
-    set path [write_text [file join $scratchFolder other.txt] \
-        " frequency onoise_spectrum \n 10 1e-7 \n 100 1e-7 \n"]
-    curves::read_table $path {frequency rejection_db}
-} -returnCodes error -match glob -result "*expected the header 'frequency rejection_db'*"
-
 # Scale checks
 
 test scale-1 {a falling frequency fails} -body {
