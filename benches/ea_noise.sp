@@ -1,4 +1,4 @@
-Error amplifier as a buffer: flicker corner and gm ratio
+Error amplifier with its gate held: flicker corner and gm ratio
 
 * Supply through its source impedance
 * .op and .ac take the dc value; the 10 us edge is the start-up ramp.
@@ -9,28 +9,32 @@ Rsource source_mid vin 1
 * Bias
 xbias vin 0 vbn ldo_bias
 
-* Input through its source impedance
+* Reference input
+Vreference ref 0 dc {vref}
+
+* Feedback input through its source impedance
 * noisy=0 keeps the source resistor out of the floor. 100 pF is the
 * regulator's output capacitance.
 Vfb_source fb_source 0 dc {vref} ac 1
 Rfb fb_source fb 10k noisy=0
 Cfb fb 0 100p
 
-* Amplifier as a buffer
-* Tie gate to ref, not to fb: fb is the mirror side, so gate on fb is positive
-* feedback (Design review of the architecture, finding DR10).
-xea vin 0 vbn gate fb gate ldo_ea
+* Gate held where the regulator holds it at 5 mA
+* The amplifier works open loop into a held gate, so the cascode and the
+* sink see the regulator's own voltages (Design review of the drawn core,
+* finding RV3). Gate's noise current flows in the 1 Ohm, whose own noise is
+* left out, and the input-referred density is its voltage over the gain.
+Vgate_hold gate_source 0 dc {vref} ac 0
+Rgate_hold gate_source gate 1 noisy=0
+
+* Amplifier
+xea vin 0 vbn ref fb gate ldo_ea
 
 * Pass device as the gate load
-* Its bleed loads vbn too. With gate at 1.2 V it runs from off at slow_cold to
-* about 25 mA at fast_hot, which Vpass_out takes.
+* Its bleed loads vbn too. Vpass_out holds its output at the reference and
+* takes the load current, which finds the gate voltage for 5 mA.
 xpass vin 0 vbn gate pass_out ldo_pass
 Vpass_out pass_out 0 dc {vref}
-
-* AC ground for gate in the gm run
-* 0 F until the gm run, where 1 F shorts gate at 1 kHz.
-Vgate_sense gate gate_ground dc 0
-Cgate_ground gate_ground 0 0
 
 * Copy of the mirror resistor
 * l=62 as in the amplifier; the mirror currents are the drops across the
@@ -48,25 +52,58 @@ xstanding_resistor standing_top 0 0 sky130_fd_pr__res_high_po_0p35 l=80
 * branch the standing source and the sink.
 Ibias_inject 0 vbn dc 0 ac 0
 
+.csparam supply = {vdd}
+.csparam reference = {vref}
+
 .control
 set num_threads=1
-save v(vin) v(fb) v(gate) v(xea.diode_source) v(xea.output_source) i(vresistor) i(vstanding_resistor)
+save v(vin) v(fb) v(gate) v(gate_source) v(fb_source) v(xea.diode_source) v(xea.output_source) i(vresistor) i(vstanding_resistor) i(vgate_hold) i(vpass_out)
+
+* Gate voltage for 5 mA
+* The pass device, with the bleed on, gives 5 mA into its held output.
+echo "ea_noise: gate voltage that carries 5 mA"
+dc vgate_hold 0 $&supply 1m
+let gate_full = -1
+meas dc gate_full find v(gate_source) when i(vpass_out)=5m
+if gate_full < 0
+  echo "ea_noise: error, no gate voltage carries 5 mA"
+  quit 1
+end
+alter vgate_hold dc = $&gate_full
+
+* Feedback input for zero gate current
+* The pair's offset is nulled so the cascode carries the sink's current,
+* as in the regulator.
+echo "ea_noise: feedback input for zero gate current"
+let low = reference - 0.05
+let high = reference + 0.05
+dc vfb_source $&low $&high 0.1m
+let feedback_null = -1
+meas dc feedback_null find v(fb_source) when i(vgate_hold)=0
+if feedback_null < 0
+  echo "ea_noise: error, no feedback input nulls the gate current"
+  quit 1
+end
+alter vfb_source dc = $&feedback_null
 
 * Operating point guard
 * Void the run on a dead bias (Design review of the architecture, finding DR8).
 echo "ea_noise: operating point"
 op
+set op_plot = "$curplot"
 let resistor_ohm = 0.1 / abs(i(vresistor))
 let standing_ohm = 0.1 / abs(i(vstanding_resistor))
 let tail_ua = 1e6 * (2 * v(vin) - v(xea.diode_source) - v(xea.output_source)) / resistor_ohm
-let offset_mv = 1e3 * (v(gate) - v(fb))
-print tail_ua offset_mv
+let offset_mv = 1e3 * (v(fb) - reference)
+let gate_v = v(gate)
+let load_ma = 1e3 * i(vpass_out)
+print tail_ua offset_mv gate_v load_ma
 if tail_ua < 1
   echo "ea_noise: error, amplifier tail current under 1 uA, the bias is dead"
   quit 1
 end
 if abs(offset_mv) > 50
-  echo "ea_noise: error, gate more than 50 mV from fb"
+  echo "ea_noise: error, the pair needs more than 50 mV to null the gate current"
   quit 1
 end
 
@@ -75,6 +112,9 @@ end
 delete all
 echo "ea_noise: output noise from 10 Hz to 1 MHz"
 noise v(gate) vfb_source dec 20 10 1meg
+* The spectrum is the plot before the integrated one.
+setplot previous
+set noise_plot = "$curplot"
 
 * Gain from fb to gate
 save v(fb) v(gate)
@@ -82,13 +122,14 @@ echo "ea_noise: gain from fb to gate"
 ac dec 20 10 1meg
 let freq = real(frequency)
 let points = length(freq)
-if length(noise1.onoise_spectrum) ne points
+let spectrum = {$noise_plot}.onoise_spectrum
+if length(spectrum) ne points
   echo "ea_noise: error, the noise and gain sweeps differ"
   quit 1
 end
 
 * Input-referred density in V^2/Hz
-let input_psd = (noise1.onoise_spectrum / mag(v(gate) / v(fb))) ^ 2
+let input_psd = (spectrum / mag(v(gate) / v(fb))) ^ 2
 
 * Lowest density
 let floor_index = 0
@@ -134,15 +175,14 @@ let flicker_corner_khz = corner_hz / 1e3
 print white_nv flicker_corner_khz
 
 * Pair and mirror gm at 1 kHz
-* With gate shorted, gm1 is the short's current per volt at fb, one input
-* device's gm. gm3 is the diode's current, read across its resistor, per volt
-* from vin to mirror, with no other load on mirror in it.
-alter cgate_ground 1
-save v(vin) v(fb) v(xea.mirror) v(xea.diode_source) i(vgate_sense)
-echo "ea_noise: AC run with gate shorted"
+* With gate held, gm1 is the holding source's current per volt at fb, one
+* input device's gm. gm3 is the diode's current, read across its resistor,
+* per volt from vin to mirror, with no other load on mirror in it.
+save v(vin) v(fb) v(xea.mirror) v(xea.diode_source) i(vgate_hold)
+echo "ea_noise: AC run with gate held"
 ac lin 1 1k 1k
-let gm1 = real(i(vgate_sense) / v(fb))
-let mirror_current = (v(vin) - v(xea.diode_source)) / op1.resistor_ohm
+let gm1 = real(i(vgate_hold) / v(fb))
+let mirror_current = (v(vin) - v(xea.diode_source)) / {$op_plot}.resistor_ohm
 let gm3 = real(mirror_current / (v(vin) - v(xea.mirror)))
 if gm1 <= 0
   echo "ea_noise: error, no pair transconductance"
@@ -166,9 +206,9 @@ alter ibias_inject acmag=1
 save v(vin) v(xea.standing_bias) v(xea.standing_source) v(xea.sink_bias) v(xea.sink_source)
 echo "ea_noise: AC run with the bias line driven"
 ac lin 1 1k 1k
-let standing_current = (v(vin) - v(xea.standing_source)) / op1.standing_ohm
+let standing_current = (v(vin) - v(xea.standing_source)) / {$op_plot}.standing_ohm
 let gm_standing = real(standing_current / (v(vin) - v(xea.standing_bias)))
-let sink_current = v(xea.sink_source) / op1.standing_ohm
+let sink_current = v(xea.sink_source) / {$op_plot}.standing_ohm
 let gm_sink = real(sink_current / v(xea.sink_bias))
 if gm_standing <= 0
   echo "ea_noise: error, no standing source transconductance"
