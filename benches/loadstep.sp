@@ -87,6 +87,22 @@ set wr_singlescale
 set wr_vecnames
 wrdata load_step.txt v(vout) @iload[current]
 echo "loadstep: wrote load_step.txt, vout and load current against time"
+
+* Output for the ringing figure
+wrdata ringing_vout.txt v(vout)
+
+* Ringing spans
+* One row a load edge, from its start up to the next edge or the end of the run.
+setplot new
+let event = vector(2)
+let event_time = vector(2)
+let span_end = vector(2)
+let event_time[0] = 5u
+let span_end[0] = 35u
+let event_time[1] = 35u
+let span_end[1] = 65u
+wrdata ringing_spans.txt event_time span_end
+echo "loadstep: wrote ringing_vout.txt and ringing_spans.txt, vout and the load edges for the ringing figure"
 .endc
 
 .end

@@ -29,9 +29,10 @@ XRcopy copy 0 0 sky130_fd_pr__res_high_po_0p69 l=62
 
 .control
 set num_threads=1
-save v(vin) v(vout) v(vref) v(xdut.xea.diode_source) v(xdut.xea.output_source) i(vcopy)
-echo "startup: 2.5 ms transient on a 10 us input ramp"
-tran 1u 2.5m
+save v(vin) v(vout) v(vref) v(xdut.gate) v(xdut.xea.diode_source) v(xdut.xea.output_source) i(vcopy)
+* The 50 ns step resolves a 1.5 MHz limit cycle for the ringing figure.
+echo "startup: 2.5 ms transient on a 10 us input ramp, 50 ns step at most"
+tran 1u 2.5m 0 50n
 
 * guard figures at both loads
 * The tail is both mirror halves' resistor drops over the copy's resistance.
@@ -104,6 +105,47 @@ set wr_singlescale
 set wr_vecnames
 wrdata startup.txt v(vin) v(vout)
 echo "startup: wrote startup.txt, vin and vout against time"
+
+* start-up clamp release
+* The clamp holds the pass gate at vin until it releases, so the release is
+* taken as the first time after the input ramp that the gate falls 0.2 V
+* below vin, or the ramp's end if it is already that far down there.
+let gate_drop = v(vin) - v(xdut.gate)
+let drop_at_ramp_end = 100
+meas tran drop_at_ramp_end find gate_drop at=10u
+if drop_at_ramp_end > 10
+  echo "startup: error, the gate drop at the end of the input ramp was not found"
+  quit 1
+end
+let release = 10u
+if drop_at_ramp_end < 0.2
+  let release = -1
+  meas tran release when gate_drop=0.2 rise=1 from=10u
+end
+if release < 10u
+  echo "startup: error, the pass gate never falls 0.2 V below vin"
+  quit 1
+end
+let clamp_release_us = release * 1e6
+print clamp_release_us
+
+* Output for the ringing figure
+wrdata ringing_vout.txt v(vout)
+
+* Ringing spans
+* One row an event: the clamp's release, up to the load step at 2 ms, and
+* the load step, up to the end of the run.
+set release_time = "$&release"
+setplot new
+let event = vector(2)
+let event_time = vector(2)
+let span_end = vector(2)
+let event_time[0] = $release_time
+let span_end[0] = 2m
+let event_time[1] = 2m
+let span_end[1] = 2.5m
+wrdata ringing_spans.txt event_time span_end
+echo "startup: wrote ringing_vout.txt and ringing_spans.txt, vout and the events for the ringing figure"
 .endc
 
 .end
