@@ -48,8 +48,8 @@ proc ringing::say {message} {
 
 # Reading the waveform
 
-# Returns the times and values. Times may repeat, since wrdata rounds two
-# close steps after a breakpoint to one time, but never fall.
+# Returns the times and values. Two steps closer than wrdata's last printed
+# digit would print as one time, so times may repeat, but never fall.
 proc ringing::read_waveform {path} {
     variable waveformColumns
     set table [::reading::table $path $waveformColumns]
