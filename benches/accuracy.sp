@@ -24,7 +24,7 @@ XRcopy copy 0 0 sky130_fd_pr__res_high_po_0p69 l=62
 
 .control
 set num_threads=1
-save v(vin) v(vout) v(vref) v(xdut.xea.diode_source) v(xdut.xea.output_source) v(xdut.xea.fold) v(xdut.xea.tail) i(vcopy)
+save v(vin) v(vout) v(vref) v(xdut.xea.diode_source) v(xdut.xea.output_source) v(xdut.ea_fold) v(xdut.xea.tail) i(vcopy)
 echo "accuracy: DC sweep of the load, 0 mA and 5 mA"
 let points = 0
 dc Iload 0 5m 5m
@@ -49,7 +49,7 @@ print tail_0ma_ua tail_5ma_ua error_0ma_mv error_5ma_mv
 
 * ref device headroom at both points
 * The folding node less the tail (Design review of the first cut, finding NR1).
-let vds_ref = v(xdut.xea.fold) - v(xdut.xea.tail)
+let vds_ref = v(xdut.ea_fold) - v(xdut.xea.tail)
 let vds_ref_0ma_mv = vds_ref[0] * 1e3
 let vds_ref_5ma_mv = vds_ref[1] * 1e3
 print vds_ref_0ma_mv vds_ref_5ma_mv

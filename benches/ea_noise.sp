@@ -19,7 +19,7 @@ Cfb fb 0 100p
 * Amplifier as a buffer
 * Tie gate to ref, not to fb: fb is the mirror side, so gate on fb is positive
 * feedback (Design review of the architecture, finding DR10).
-xea vin 0 vbn gate fb gate ldo_ea
+xea vin 0 vbn gate fb gate fold mirror ldo_ea
 
 * Pass device as the gate load
 * Its bleed loads vbn too. With gate at 1.2 V it runs from off at slow_cold to
@@ -138,12 +138,12 @@ print white_nv flicker_corner_khz
 * device's gm. gm3 is the diode's current, read across its resistor, per volt
 * from vin to mirror, with no other load on mirror in it.
 alter cgate_ground 1
-save v(vin) v(fb) v(xea.mirror) v(xea.diode_source) i(vgate_sense)
+save v(vin) v(fb) v(mirror) v(xea.diode_source) i(vgate_sense)
 echo "ea_noise: AC run with gate shorted"
 ac lin 1 1k 1k
 let gm1 = real(i(vgate_sense) / v(fb))
 let mirror_current = (v(vin) - v(xea.diode_source)) / op1.resistor_ohm
-let gm3 = real(mirror_current / (v(vin) - v(xea.mirror)))
+let gm3 = real(mirror_current / (v(vin) - v(mirror)))
 if gm1 <= 0
   echo "ea_noise: error, no pair transconductance"
   quit 1

@@ -26,7 +26,7 @@ xresistor resistor_top 0 0 sky130_fd_pr__res_high_po_0p69 l=62
 
 .control
 set num_threads=1
-save v(vin) v(vref) v(vout) v(xdut.xea.diode_source) v(xdut.xea.output_source) v(xdut.xea.fold) v(xdut.xea.tail) i(vresistor)
+save v(vin) v(vref) v(vout) v(xdut.xea.diode_source) v(xdut.xea.output_source) v(xdut.ea_fold) v(xdut.xea.tail) i(vresistor)
 
 * Operating point guard
 * Void the run on a dead bias, which reads as high rejection (Design review of
@@ -49,7 +49,7 @@ end
 * Ref device headroom
 * The folding node less the tail, which must stay above 0.3 V (Design review
 * of the first cut, finding NR1).
-let vds_ref_mv = 1e3 * (v(xdut.xea.fold) - v(xdut.xea.tail))
+let vds_ref_mv = 1e3 * (v(xdut.ea_fold) - v(xdut.xea.tail))
 print vds_ref_mv
 
 * Input to output at 10 kHz

@@ -7,7 +7,8 @@ xbias vin vss vbn ldo_bias
 xfilter vref ref_f vss ldo_filter
 
 * error amplifier and pass device
-xea vin vss vbn ref_f vsense gate ldo_ea
+* ea_fold and ea_mirror, the amplifier's summing nodes, go nowhere else yet.
+xea vin vss vbn ref_f vsense gate ea_fold ea_mirror ldo_ea
 xpass vin vss vbn gate vout ldo_pass
 
 * estimated wire loads

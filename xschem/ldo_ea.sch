@@ -50,15 +50,26 @@ T {Rc: 320 kOhm at 1.25 uA puts the folding level
 0.43 V below vin at tt and 0.32 V at sf_cold} 3250 -1190 0 0 0.2 0.2 {}
 T {Mcb: one cascode unit as a diode,
 Mnc half a bias unit} 3250 -760 0 0 0.2 0.2 {}
-T {Pull-down on a collapsed folding node} 3700 -1270 0 0 0.3 0.3 {}
-T {Msense, Mss: one cascode unit against about 20 nA,
-so sense falls only when the cascode current
-collapses} 3850 -760 0 0 0.2 0.2 {}
-T {Minv, Mks: turn pulldown on while sense is low;
-off and silent at rest} 4450 -760 0 0 0.2 0.2 {}
-T {Mpull, Mlim: switched sink of two bias units,
-about 5 uA; a stronger one drives vout up
-through Cc} 3850 -260 0 0 0.2 0.2 {}
+T {Pull-down on the folding current's deficit} 3700 -1270 0 0 0.3 0.3 {}
+T {Its current grows smoothly as the cascode current falls below a third of
+its rest value, through a pole near 300 kHz, and it is off at rest} 3700 -1230 0 0 0.2 0.2 {}
+T {Msense: lvt 1/1 beside M6, a replica of about 1/16
+of the cascode current at tt; Mref: nfet 1/3 from vbn,
+about 60 nA at tt, sets the threshold at about a third
+of the rest current; at rest Msense is in triode and
+carries only Mref's current} 3850 -760 0 0 0.2 0.2 {}
+T {Mcg: nfet 1/0.5 from cascode, off at rest (sense
+near fold); when Msense falls short of Mref it supplies
+the deficit, so sense never falls further} 4450 -510 0 0 0.2 0.2 {}
+T {Mdp, Mdo: lvt diode 1/1 and copy 5/1, the deficit
+times five} 4450 -1010 0 0 0.2 0.2 {}
+T {Mdef: nfet diode 1/1, carries the deficit times five} 5050 -510 0 0 0.2 0.2 {}
+T {Rf, Cf: 480 kOhm of res_high_po and 20 x 20 um of MIM,
+the pole near 300 kHz; near 1 MHz the pull-down rang
+with the loop after start-up} 5650 -1190 0 0 0.2 0.2 {}
+T {Mpull, Rs: nfet 30/1 in three fingers over about 5 kOhm,
+30 times Mdef's current less the degeneration, about
+3.3 uA at most at tt; pulldown_source reads its current} 5650 -260 0 0 0.2 0.2 {}
 T {Start-up clamp and its release replica} 100 280 0 0 0.3 0.3 {}
 T {Replica of the pair at 1/12.5: Mr and Mrr 16/10,
 Mrt 8/1, Rrd 380 kOhm and Mrd lvt 2/0.6 as R3 and M3} 250 360 0 0 0.2 0.2 {}
@@ -174,26 +185,6 @@ N 3720 -820 3720 -800 {lab=sense}
 N 3680 -850 3660 -850 {lab=cascode}
 N 3720 -880 3720 -900 {lab=fold}
 N 3720 -850 3780 -850 {lab=fold}
-N 3720 -630 3720 -650 {lab=sense}
-N 3680 -600 3660 -600 {lab=vbn}
-N 3720 -570 3720 -550 {lab=vss}
-N 3720 -600 3780 -600 {lab=vss}
-N 3720 -380 3720 -400 {lab=gate}
-N 3680 -350 3660 -350 {lab=pulldown}
-N 3720 -320 3720 -300 {lab=pulldown_tail}
-N 3720 -350 3780 -350 {lab=vss}
-N 3720 -130 3720 -150 {lab=pulldown_tail}
-N 3680 -100 3660 -100 {lab=vbn}
-N 3720 -70 3720 -50 {lab=vss}
-N 3720 -100 3780 -100 {lab=vss}
-N 4320 -820 4320 -800 {lab=pulldown}
-N 4280 -850 4260 -850 {lab=sense}
-N 4320 -880 4320 -900 {lab=fold_level}
-N 4320 -850 4380 -850 {lab=fold_level}
-N 4320 -630 4320 -650 {lab=pulldown}
-N 4280 -600 4260 -600 {lab=vbn}
-N 4320 -570 4320 -550 {lab=vss}
-N 4320 -600 4380 -600 {lab=vss}
 N 120 420 120 400 {lab=vin}
 N 120 480 120 500 {lab=srd}
 N 100 450 80 450 {lab=vss}
@@ -252,12 +243,46 @@ N 4320 730 4320 750 {lab=fb}
 N 4280 700 4260 700 {lab=pb}
 N 4320 670 4320 650 {lab=vin}
 N 4320 700 4380 700 {lab=vin}
+N 3720 -630 3720 -650 {lab=sense}
+N 3680 -600 3660 -600 {lab=vbn}
+N 3720 -570 3720 -550 {lab=vss}
+N 3720 -600 3780 -600 {lab=vss}
+N 4320 -820 4320 -800 {lab=deficit_p}
+N 4280 -850 4260 -850 {lab=deficit_p}
+N 4320 -880 4320 -900 {lab=vin}
+N 4320 -850 4380 -850 {lab=vin}
+N 4320 -380 4320 -400 {lab=deficit_p}
+N 4280 -350 4260 -350 {lab=cascode}
+N 4320 -320 4320 -300 {lab=sense}
+N 4320 -350 4380 -350 {lab=vss}
+N 4920 -820 4920 -800 {lab=deficit}
+N 4880 -850 4860 -850 {lab=deficit_p}
+N 4920 -880 4920 -900 {lab=vin}
+N 4920 -850 4980 -850 {lab=vin}
+N 4920 -380 4920 -400 {lab=deficit}
+N 4880 -350 4860 -350 {lab=deficit}
+N 4920 -320 4920 -300 {lab=vss}
+N 4920 -350 4980 -350 {lab=vss}
+N 5520 -1130 5520 -1150 {lab=deficit}
+N 5520 -1070 5520 -1050 {lab=pulldown}
+N 5500 -1100 5480 -1100 {lab=vss}
+N 5520 -630 5520 -650 {lab=pulldown}
+N 5520 -570 5520 -550 {lab=vss}
+N 5520 -380 5520 -400 {lab=gate}
+N 5480 -350 5460 -350 {lab=pulldown}
+N 5520 -320 5520 -300 {lab=pulldown_source}
+N 5520 -350 5580 -350 {lab=vss}
+N 5520 -130 5520 -150 {lab=pulldown_source}
+N 5520 -70 5520 -50 {lab=vss}
+N 5500 -100 5480 -100 {lab=vss}
 C {devices/iopin.sym} -180 -1280 0 0 {name=p1 lab=vin}
 C {devices/iopin.sym} -180 -1240 0 0 {name=p2 lab=vss}
 C {devices/iopin.sym} -180 -1200 0 0 {name=p3 lab=vbn}
 C {devices/iopin.sym} -180 -1160 0 0 {name=p4 lab=ref}
 C {devices/iopin.sym} -180 -1120 0 0 {name=p5 lab=fb}
 C {devices/iopin.sym} -180 -1080 0 0 {name=p6 lab=gate}
+C {devices/iopin.sym} -180 -1040 0 0 {name=p7 lab=fold}
+C {devices/iopin.sym} -180 -1000 0 0 {name=p8 lab=mirror}
 C {sky130_fd_pr/res_high_po_0p69.sym} 120 -1100 2 1 {name=R3
 L=62
 model=res_high_po_0p69
@@ -629,8 +654,8 @@ C {devices/lab_pin.sym} 3060 -600 0 0 {name=l90 lab=vbn}
 C {devices/lab_pin.sym} 3120 -550 0 1 {name=l91 lab=vss}
 C {devices/lab_pin.sym} 3180 -600 0 1 {name=l92 lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 3700 -850 0 0 {name=Msense
-L=0.5
-W=4
+L=1
+W=1
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -646,96 +671,11 @@ C {devices/lab_pin.sym} 3720 -800 0 1 {name=l93 lab=sense}
 C {devices/lab_pin.sym} 3660 -850 0 0 {name=l94 lab=cascode}
 C {devices/lab_pin.sym} 3720 -900 0 1 {name=l95 lab=fold}
 C {devices/lab_pin.sym} 3780 -850 0 1 {name=l96 lab=fold}
-C {sky130_fd_pr/nfet_01v8.sym} 3700 -600 0 0 {name=Mss
-L=3
-W=0.42
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
 }
-C {devices/lab_pin.sym} 3720 -650 0 1 {name=l97 lab=sense}
-C {devices/lab_pin.sym} 3660 -600 0 0 {name=l98 lab=vbn}
-C {devices/lab_pin.sym} 3720 -550 0 1 {name=l99 lab=vss}
-C {devices/lab_pin.sym} 3780 -600 0 1 {name=l100 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 3700 -350 0 0 {name=Mpull
-L=0.5
-W=1
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
 }
-C {devices/lab_pin.sym} 3720 -400 0 1 {name=l101 lab=gate}
-C {devices/lab_pin.sym} 3660 -350 0 0 {name=l102 lab=pulldown}
-C {devices/lab_pin.sym} 3720 -300 0 1 {name=l103 lab=pulldown_tail}
-C {devices/lab_pin.sym} 3780 -350 0 1 {name=l104 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 3700 -100 0 0 {name=Mlim
-L=1
-W=40
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
 }
-C {devices/lab_pin.sym} 3720 -150 0 1 {name=l105 lab=pulldown_tail}
-C {devices/lab_pin.sym} 3660 -100 0 0 {name=l106 lab=vbn}
-C {devices/lab_pin.sym} 3720 -50 0 1 {name=l107 lab=vss}
-C {devices/lab_pin.sym} 3780 -100 0 1 {name=l108 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 4300 -850 0 0 {name=Minv
-L=1
-W=1
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
-spiceprefix=X
 }
-C {devices/lab_pin.sym} 4320 -800 0 1 {name=l109 lab=pulldown}
-C {devices/lab_pin.sym} 4260 -850 0 0 {name=l110 lab=sense}
-C {devices/lab_pin.sym} 4320 -900 0 1 {name=l111 lab=fold_level}
-C {devices/lab_pin.sym} 4380 -850 0 1 {name=l112 lab=fold_level}
-C {sky130_fd_pr/nfet_01v8.sym} 4300 -600 0 0 {name=Mks
-L=1
-W=2
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
 }
-C {devices/lab_pin.sym} 4320 -650 0 1 {name=l113 lab=pulldown}
-C {devices/lab_pin.sym} 4260 -600 0 0 {name=l114 lab=vbn}
-C {devices/lab_pin.sym} 4320 -550 0 1 {name=l115 lab=vss}
-C {devices/lab_pin.sym} 4380 -600 0 1 {name=l116 lab=vss}
 C {sky130_fd_pr/res_high_po_0p35.sym} 120 450 2 1 {name=Rrd
 L=380
 model=res_high_po_0p35
@@ -974,3 +914,130 @@ C {devices/lab_pin.sym} 4320 750 0 1 {name=l171 lab=fb}
 C {devices/lab_pin.sym} 4260 700 0 0 {name=l172 lab=pb}
 C {devices/lab_pin.sym} 4320 650 0 1 {name=l173 lab=vin}
 C {devices/lab_pin.sym} 4380 700 0 1 {name=l174 lab=vin}
+C {sky130_fd_pr/nfet_01v8.sym} 3700 -600 0 0 {name=Mref
+L=3
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3720 -650 0 1 {name=l201 lab=sense}
+C {devices/lab_pin.sym} 3660 -600 0 0 {name=l202 lab=vbn}
+C {devices/lab_pin.sym} 3720 -550 0 1 {name=l203 lab=vss}
+C {devices/lab_pin.sym} 3780 -600 0 1 {name=l204 lab=vss}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 4300 -850 0 0 {name=Mdp
+L=1
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 4320 -800 0 1 {name=l205 lab=deficit_p}
+C {devices/lab_pin.sym} 4260 -850 0 0 {name=l206 lab=deficit_p}
+C {devices/lab_pin.sym} 4320 -900 0 1 {name=l207 lab=vin}
+C {devices/lab_pin.sym} 4380 -850 0 1 {name=l208 lab=vin}
+C {sky130_fd_pr/nfet_01v8.sym} 4300 -350 0 0 {name=Mcg
+L=0.5
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 4320 -400 0 1 {name=l209 lab=deficit_p}
+C {devices/lab_pin.sym} 4260 -350 0 0 {name=l210 lab=cascode}
+C {devices/lab_pin.sym} 4320 -300 0 1 {name=l211 lab=sense}
+C {devices/lab_pin.sym} 4380 -350 0 1 {name=l212 lab=vss}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 4900 -850 0 0 {name=Mdo
+L=1
+W=5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 4920 -800 0 1 {name=l213 lab=deficit}
+C {devices/lab_pin.sym} 4860 -850 0 0 {name=l214 lab=deficit_p}
+C {devices/lab_pin.sym} 4920 -900 0 1 {name=l215 lab=vin}
+C {devices/lab_pin.sym} 4980 -850 0 1 {name=l216 lab=vin}
+C {sky130_fd_pr/nfet_01v8.sym} 4900 -350 0 0 {name=Mdef
+L=1
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 4920 -400 0 1 {name=l217 lab=deficit}
+C {devices/lab_pin.sym} 4860 -350 0 0 {name=l218 lab=deficit}
+C {devices/lab_pin.sym} 4920 -300 0 1 {name=l219 lab=vss}
+C {devices/lab_pin.sym} 4980 -350 0 1 {name=l220 lab=vss}
+C {sky130_fd_pr/res_high_po_0p35.sym} 5520 -1100 2 1 {name=Rf
+L=480
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 5520 -1150 0 1 {name=l221 lab=deficit}
+C {devices/lab_pin.sym} 5520 -1050 0 1 {name=l222 lab=pulldown}
+C {devices/lab_pin.sym} 5480 -1100 0 0 {name=l223 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 5520 -600 0 0 {name=Cf model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 5520 -650 0 1 {name=l224 lab=pulldown}
+C {devices/lab_pin.sym} 5520 -550 0 1 {name=l225 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 5500 -350 0 0 {name=Mpull
+L=1
+W=30
+nf=3
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 5520 -400 0 1 {name=l226 lab=gate}
+C {devices/lab_pin.sym} 5460 -350 0 0 {name=l227 lab=pulldown}
+C {devices/lab_pin.sym} 5520 -300 0 1 {name=l228 lab=pulldown_source}
+C {devices/lab_pin.sym} 5580 -350 0 1 {name=l229 lab=vss}
+C {sky130_fd_pr/res_high_po_0p35.sym} 5520 -100 2 1 {name=Rs
+L=5
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 5520 -150 0 1 {name=l230 lab=pulldown_source}
+C {devices/lab_pin.sym} 5520 -50 0 1 {name=l231 lab=vss}
+C {devices/lab_pin.sym} 5480 -100 0 0 {name=l232 lab=vss}

@@ -18,12 +18,16 @@ L 4 -80 20 -60 20 {}
 L 4 -80 -20 -60 -20 {}
 L 4 -80 0 -60 0 {}
 L 4 80 0 60 0 {}
+L 4 80 20 60 20 {}
+L 4 80 40 60 40 {}
 B 5 -82.5 -42.5 -77.5 -37.5 {name=vin dir=inout}
 B 5 -82.5 37.5 -77.5 42.5 {name=vss dir=inout}
 B 5 -82.5 17.5 -77.5 22.5 {name=vbn dir=inout}
 B 5 -82.5 -22.5 -77.5 -17.5 {name=ref dir=inout}
 B 5 -82.5 -2.5 -77.5 2.5 {name=fb dir=inout}
 B 5 77.5 -2.5 82.5 2.5 {name=gate dir=inout}
+B 5 77.5 17.5 82.5 22.5 {name=fold dir=inout}
+B 5 77.5 37.5 82.5 42.5 {name=mirror dir=inout}
 T {@symname} -40 -80 0 0 0.25 0.25 {}
 T {@name} 40 -80 0 0 0.2 0.2 {}
 T {vin} -55 -48 0 0 0.2 0.2 {}
@@ -32,3 +36,5 @@ T {vbn} -55 12 0 0 0.2 0.2 {}
 T {ref} -55 -28 0 0 0.2 0.2 {}
 T {fb} -55 -8 0 0 0.2 0.2 {}
 T {gate} 55 -8 0 1 0.2 0.2 {}
+T {fold} 55 12 0 1 0.2 0.2 {}
+T {mirror} 55 32 0 1 0.2 0.2 {}

@@ -20,7 +20,7 @@ Vgate gate_source 0 dc {gate_voltage} ac 0
 Rgate gate_source gate 1 noisy=0
 
 * Amplifier block
-xea vin 0 vbn ref fb gate ldo_ea
+xea vin 0 vbn ref fb gate fold mirror ldo_ea
 
 .control
 set num_threads=1

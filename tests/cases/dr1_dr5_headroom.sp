@@ -24,7 +24,7 @@ XRcopy copy 0 0 sky130_fd_pr__res_high_po_0p69 l=62
 
 .control
 set num_threads=1
-save v(vin) v(vout) v(vref) v(xdut.gate) v(xdut.xea.tail) v(xdut.xea.fold) v(xdut.xea.mirror) v(xdut.xea.diode_source) v(xdut.xea.output_source) i(vcopy)
+save v(vin) v(vout) v(vref) v(xdut.gate) v(xdut.xea.tail) v(xdut.ea_fold) v(xdut.ea_mirror) v(xdut.xea.diode_source) v(xdut.xea.output_source) i(vcopy)
 echo "dr1_dr5_headroom: operating point at 5 mA"
 let tail = 0
 let offset = 1
@@ -50,8 +50,8 @@ end
 * 180 mV and the ref device 0.3 V (Design review of the architecture, finding
 * DR1, and of the first cut, finding NR1). The gate must stay 0.3 V or more
 * above vss for the sink.
-let vds_fb_mv = (v(xdut.xea.mirror) - v(xdut.xea.tail)) * 1e3
-let vds_ref_mv = (v(xdut.xea.fold) - v(xdut.xea.tail)) * 1e3
+let vds_fb_mv = (v(xdut.ea_mirror) - v(xdut.xea.tail)) * 1e3
+let vds_ref_mv = (v(xdut.ea_fold) - v(xdut.xea.tail)) * 1e3
 let tail_node_mv = v(xdut.xea.tail) * 1e3
 let gate_mv = v(xdut.gate) * 1e3
 print vds_fb_mv vds_ref_mv tail_node_mv gate_mv
