@@ -5,14 +5,17 @@
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/ldo_ea.tcl
 # Writes build/layout/ldo_ea.mag and build/layout/ldo_ea.gds.
 #
-# Floor plan (um, origin at the lower left, 175 x 135):
+# Floor plan (um, origin at the lower left, 200 x 135):
 #   y   0 to  62.5  input pair in its substrate ring (x 0 to 117.5); the
-#                   other nfets, R10 and R7 in a second ring (x 117 to 174.5)
+#                   other nfets, R10 and R7 in a second ring (x 117 to 200),
+#                   whose right end (x 174.5 to 200) holds the pull-down:
+#                   Mdef, Mpull, Rs and Rf
 #   y  63 to  68.5  pfet drain channel
 #   y  68.7 to 83   pfet row, each device in its own n-well and n-tap ring
 #   y  83.4 to 90.4 pfet gate channel, vin rail, resistor links
 #   y  91 to 135.3  poly resistors above their pfets, Crel among them
-#   Ch (35 x 35) stands at the left above the pair.
+#   Ch (35 x 35) stands at the left above the pair, Cf (20 x 20) at the
+#   right above the pull-down.
 # Layers: m1 for stubs off the devices, m2 for horizontal tracks, m3 for
 # vertical risers, m4 for the capacitors' top plates.
 
@@ -357,7 +360,8 @@ puts "ldo_ea: nfets beside the pair"
 # gates above and its drains down, so both share one channel (y 27 to 36).
 # Nets that the pfets share rise on m3.
 set right_left 117.0
-set right_end 174.5
+set right_end 200.0
+set tap_column 174.0
 set y_lower_top 27.0
 set y_upper_bottom 36.0
 set y_vbn_lower 3.0
@@ -366,11 +370,13 @@ set y_vss_lower 28.0
 set y_rtail 29.0
 set y_drop 30.2
 set y_gate 31.6
-set y_pulldown_tail 33.0
+set y_sense 33.0
 set y_vss_upper 34.2
 set y_lift 35.2
 set y_vbn_upper 47.5
+set y_cascode 48.5
 set y_pulldown 48.5
+set y_deficit 51.0
 set x_vbn 118.0
 set x_gate 153.5
 
@@ -387,10 +393,8 @@ foreach {name x w l nf} {
 foreach {name x w l nf} {
     Mna 120.0 10 1 1
     Mnc 122.5 10 1 1
-    Mss 126.0 0.42 3 1
-    Mks 130.5 2 1 1
-    Mpull 133.0 1 0.5 1
-    Mlim 137.5 10 1 4
+    Mref 126.0 1 3 1
+    Mcg 130.5 1 0.5 1
     Mrs 142.5 2.8 1 1
     Mps 147.0 2 4 1
 } {
@@ -406,20 +410,17 @@ stub Mr 1 $y_rtail
 stub Mrr 0 $y_rtail
 stub M7 0 $y_gate
 stub M7 2 $y_gate
-foreach name {Mna Mnc Mss Mks Mrs Mps} {
+foreach name {Mna Mnc Mref Mrs Mps} {
     stub $name 1 $y_vss_upper
 }
-stub Mpull 0 $y_gate
-stub Mpull 1 $y_pulldown_tail
-foreach k {0 2 4} { stub Mlim $k $y_pulldown_tail }
-foreach k {1 3} { stub Mlim $k $y_vss_upper }
+stub Mref 0 $y_sense
+stub Mcg 1 $y_sense
 
 # Channel tracks; the tail strap runs on from the pair
 wire m2 0.5 [column top1 1] $y_tail [column Mt 4] $y_tail
 track $y_vss_lower [expr {$right_left + 0.25}] [column Mrt 1]
 track $y_rtail [column Mrt 0] [column Mrr 0]
-track $y_gate [column Mpull 0] [column M7 2]
-track $y_pulldown_tail [column Mpull 1] [column Mlim 4]
+track $y_sense [column Mref 0] [column Mcg 1]
 track $y_vss_upper [expr {$right_left + 0.25}] [column Mps 1]
 via via1 [expr {$right_left + 0.25}] $y_vss_lower
 via via1 [expr {$right_left + 0.25}] $y_vss_upper
@@ -427,27 +428,31 @@ via via1 [expr {$right_left + 0.25}] $y_vss_upper
 # Gates
 gate_bar Mt
 gate_bar M7
-gate_bar Mlim
 gate_stub Mt $y_vbn_lower
 gate_stub Mrt $y_vbn_lower
 gate_stub Mr $y_ref_bottom
 gate_stub Mrr $y_ref_bottom
 gate_stub M7 $y_sink_bias_lower
 gate_stub Mnb $y_sink_bias_lower
-foreach name {Mna Mnc Mss Mks Mlim Mrs Mps} {
+foreach name {Mna Mnc Mref Mrs Mps} {
     gate_stub $name $y_vbn_upper
 }
-gate_stub Mpull $y_pulldown
+gate_stub Mcg $y_cascode
 track $y_vbn_lower $x_vbn 127.0
 track $y_sink_bias_lower 155.5 163.0
 track $y_vbn_upper $x_vbn 147.0
-track $y_pulldown [column Mks 0] 133.0
+# Mcg's gate meets the cascode riser from Mnc
+track $y_cascode [column Mnc 0] [get Mcg x]
+via via2 [column Mnc 0] $y_cascode
 riser $x_vbn $y_vbn_lower $y_vbn_upper
 
 # Substrate ring, and li taps across it below and above the channel
 substrate_ring $right_left 0 $right_end $pair_height
 substrate_tap [expr {$right_left + 0.5}] 27.35 166.5 27.65 0
 substrate_tap [expr {$right_left + 0.5}] 49.2 166.5 49.6 0
+# The ring's old right side stays as a tap column with m1, for the vss of
+# the pull-down beside it.
+substrate_tap $tap_column 0.5 [expr {$tap_column + 0.5}] [expr {$pair_height - 0.5}]
 
 # R10 (sink reference) and R7 (sink): 40 um segments with both ends at the
 # top; the vss ends go up to the ring, the others to the sources of Mnb
@@ -471,6 +476,54 @@ foreach {name resistor y} {Mnb 168.0 50.0 M7 171.66 51.0} {
     wire m1 0.25 $resistor 47.0 $resistor $y
     via via1 $resistor $y
 }
+
+# ---------------------------------------------------------------- pull-down
+puts "ldo_ea: pull-down"
+# Mdef (the deficit's diode) and Mpull in the upper row, Rs below Mpull,
+# Rf as twelve 40 um segments with both ends at the top. gate comes along
+# its channel track; deficit rises on m3 to the pfet channel, where Mdo
+# feeds it, and pulldown rises on m3 to Cf above the pfet row.
+set x_deficit [expr {176.0 - 0.645}]
+set x_pulldown 176.3
+mos Mdef n 176.0 [expr {$y_upper_bottom + 0.5 + 0.155}] 1 1 1 top
+mos Mpull n 181.0 [expr {$y_upper_bottom + 5.0 + 0.155}] 10 1 3 top
+gate_bar Mpull
+stub Mdef 1 $y_vss_upper
+track $y_vss_upper [expr {$tap_column + 0.25}] [column Mdef 1]
+via via1 [expr {$tap_column + 0.25}] $y_vss_upper
+foreach k {0 2} { stub Mpull $k $y_gate }
+foreach k {1 3} { stub Mpull $k $y_sense }
+track $y_gate [column M7 0] [column Mpull 2]
+# Mdef as a diode on the deficit riser
+lift Mdef 0 $y_lift
+gate_stub Mdef $y_vbn_upper
+track $y_vbn_upper $x_deficit [get Mdef x]
+via via2 $x_deficit $y_vbn_upper
+# Rs, 5 um: top to pulldown_source, bottom to the ring
+place sky130_fd_pr__res_high_po_0p35 184.5 20.0 {l 5 nx 1 guard 0}
+wire m1 0.25 184.5 23.5 184.5 $y_sense
+via via1 184.5 $y_sense
+track $y_sense [column Mpull 1] 184.5
+wire m1 0.25 184.5 16.5 184.5 0.25
+# Rf, 12 x 40 um: links at the bottom (y 5) and the top (y 47) in turn
+place sky130_fd_pr__res_high_po_0p35 [expr {187.0 + 11 * 0.83 / 2.0}] 26.0 {l 40 nx 12 guard 0}
+for {set k 0} {$k < 11} {incr k} {
+    set y [expr {$k % 2 == 0 ? 5.0 : 47.0}]
+    set x1 [expr {187.0 + $k * 0.83}]
+    rect m1 [expr {$x1 - 0.125}] [expr {$y - 1.0}] [expr {$x1 + 0.83 + 0.125}] [expr {$y + 1.0}]
+}
+set rf_deficit 187.0
+set rf_pulldown [expr {187.0 + 11 * 0.83}]
+wire m1 0.25 $rf_deficit 47.0 $rf_deficit $y_deficit
+via via1 $rf_deficit $y_deficit
+track $y_deficit $x_deficit $rf_deficit
+via via2 $x_deficit $y_deficit
+wire m1 0.25 $rf_pulldown 47.0 $rf_pulldown $y_pulldown
+via via1 $rf_pulldown $y_pulldown
+gate_stub Mpull $y_pulldown
+track $y_pulldown $x_pulldown $rf_pulldown
+substrate_tap [expr {$tap_column + 0.5}] 27.35 183.5 27.65 0
+substrate_tap [expr {$tap_column + 0.5}] 49.2 183.5 49.6 0
 
 # ---------------------------------------------------------------- pfets
 puts "ldo_ea: pfet row"
@@ -500,7 +553,7 @@ set pfets {
     D2 p 12.5 0.6 1
     M5 p 8 4 2
     M6 p 4 0.5 2
-    Msense p 4 0.5 1
+    Msense p 1 1 1
     Mc p18 2 0.5 1
     Mc2 p18 2 0.5 1
     Mpu p 2 4 1
@@ -510,7 +563,8 @@ set pfets {
     Mpb p 8 4 1
     Mpbc p 4 0.5 1
     Mcb p 4 0.5 1
-    Minv p 1 1 1
+    Mdp p 1 1 1
+    Mdo p 5 1 1
     Mrd p 2 0.6 1
     Mrm p 2 0.6 1
 }
@@ -535,8 +589,12 @@ body_tie D2 1
 foreach name {Mh D1 D2 Mc Mc2 Mpu Mpd} {
     source_up $name $y_vin
 }
-foreach {name k} {M3a 0 M3b 0 M4a 1 M4b 1 M5 0 Mpa 0 Mpb 1 Mcb 1 Minv 1 Mrd 0 Mrm 1} {
+foreach {name k} {M3a 0 M3b 0 M4a 1 M4b 1 M5 0 Mpa 0 Mpb 1 Mcb 1 Mrd 0 Mrm 1} {
     source_up $name $link($k)
+}
+
+foreach name {Mdp Mdo} {
+    source_up $name $y_vin
 }
 
 # Drains and cascode sources
@@ -544,7 +602,7 @@ foreach {name k lane_index} {
     Mh 1 1   M3a 1 0   M3b 1 0   M4a 1 1   M4b 1 1   M5 1 1
     M6 0 1   M6 2 1   M6 1 5   Msense 0 1   Msense 1 2   Mc 1 5   Mc2 1 5
     Mpu 1 6   Mpd 1 6   Mpa 1 7   Mpac 0 7   Mpac 1 4   Mpb 1 4
-    Mpbc 0 4   Mpbc 1 5   Mcb 1 3   Minv 1 2   Mrd 1 1   Mrm 1 0
+    Mpbc 0 4   Mpbc 1 5   Mcb 1 3   Mdp 1 2   Mdo 1 7   Mrd 1 1   Mrm 1 0
 } {
     stub $name $k $lane($lane_index)
 }
@@ -555,7 +613,7 @@ foreach k {1 3 5} { stub Mc3 $k $lane(2) }
 foreach {name lane_index} {
     Mc3 0 M6 0 Msense 0 Mpac 0 Mpbc 0 Mcb 0
     M3a 1 M4a 1 M4b 1 M3b 1 M5 1 Mpa 1 Mpb 1
-    Mh 2 Mpu 2 Mpd 2 Mc2 3 Minv 3 Mc 4 Mrd 5 Mrm 5
+    Mh 2 Mpu 2 Mpd 2 Mc2 3 Mdp 3 Mdo 3 Mc 4 Mrd 5 Mrm 5
 } {
     gate_stub $name $gate_lane($lane_index)
 }
@@ -573,14 +631,15 @@ riser $x_fold $y_fold $lane(1)
 riser $x_fb $y_fb_top $lane(6)
 riser $x_hold $lane(1) $gate_lane(3)
 riser $x_gate $y_gate $lane(5)
+riser $x_deficit $y_lift $lane(7)
 
 # From the nfets beside the pair: net, column, start, lanes on the way
 foreach {name k start lanes} [list \
         Mna 0 $y_lift [list $lane(4) $gate_lane(1)] \
         Mnc 0 $y_lift [list $lane(3) $gate_lane(0)] \
-        Mss 0 $y_lift [list $lane(2) $gate_lane(3)] \
+        Mref 0 $y_lift [list $lane(2)] \
         Mr 0 $y_drop [list $lane(1) $gate_lane(5)] \
-        Mks 0 $y_lift [list $y_pulldown $lane(2)] \
+        Mcg 0 $y_lift [list $lane(2) $gate_lane(3)] \
         Mrs 0 $y_lift [list $lane(0) $gate_lane(4)] \
         Mps 0 $y_lift [list $lane(6) $gate_lane(2)] \
         Mrr 1 $y_drop [list $y_vin]] {
@@ -604,8 +663,8 @@ foreach {lane_index x1 x2} [list \
         1 [column M4a 1] [column Msense 0] \
         1 [column Mr 0] [column Mrd 1] \
         2 [column Mc3 1] $x_mirror \
-        2 [column Msense 1] [column Mss 0] \
-        2 [column Mks 0] [column Minv 1] \
+        2 [column Msense 1] [column Mref 0] \
+        2 [column Mcg 0] [column Mdp 1] \
         3 [column Mnc 0] [column Mcb 1] \
         4 [column Mna 0] [column Mpac 1] \
         4 [column Mpb 1] [column Mpbc 0] \
@@ -613,7 +672,8 @@ foreach {lane_index x1 x2} [list \
         5 [column Mpbc 1] [column Mnb 0] \
         6 $x_fb [column Mpu 1] \
         6 [column Mpd 1] [column Mps 0] \
-        7 [column Mpa 1] [column Mpac 0]] {
+        7 [column Mpa 1] [column Mpac 0] \
+        7 [column Mdo 1] $x_deficit] {
     track $lane($lane_index) $x1 $x2
 }
 foreach {lane_index x1 x2} [list \
@@ -622,7 +682,7 @@ foreach {lane_index x1 x2} [list \
         1 [get M5 x] [get Mpb x] \
         2 [get Mh x] [column Mps 0] \
         3 $x_hold [get Mc2 x] \
-        3 [column Mss 0] [get Minv x] \
+        3 [column Mcg 0] [get Mdo x] \
         4 [get Mc x] [column Mrs 0] \
         5 [column Mr 0] [get Mrm x]] {
     track $gate_lane($lane_index) $x1 $x2
@@ -664,7 +724,7 @@ track $link(1) $a [left Mpb]
 lassign [series 0p35 151.2 40 8] a b y
 drop $a $y $y_vin
 drop $b $y $link(1)
-track $link(1) $b [left Minv]
+track $link(1) $b [left Mcb]
 # Rrd, 10 x 38 um
 lassign [series 0p35 158.0 38 10] a b y
 drop $a $y $y_vin
@@ -700,6 +760,17 @@ via via3 118.5 109.0
 wire m3 0.4 118.5 109.0 118.5 $gate_lane(4)
 via via2 118.5 $gate_lane(4)
 
+# Cf, 20 x 20, above the pull-down; bottom plate down to the ring on m3,
+# top plate (pulldown) over its top edge to the pulldown riser
+place sky130_fd_pr__cap_mim_m3_1 189.0 100.0 {w 20 l 20}
+wire m3 1.0 182.0 62.25 182.0 92.0
+via via1 182.0 62.25
+via via2 182.0 62.25
+wire m4 1.0 186.0 106.0 186.0 113.0
+wire m4 1.0 $x_pulldown 113.0 186.0 113.0
+via via3 $x_pulldown 113.0
+riser $x_pulldown $y_pulldown 113.0
+
 # ---------------------------------------------------------------- labels
 puts "ldo_ea: labels"
 # Ports in the schematic's order
@@ -710,15 +781,15 @@ foreach {name layer x y} [list \
         vbn m2 140.0 $y_vbn_upper \
         ref m3 $x_ref 30.0 \
         fb m3 $x_fb 30.0 \
-        gate m2 130.0 $lane(5)] {
+        gate m2 130.0 $lane(5) \
+        fold m2 95.0 $lane(1) \
+        mirror m2 50.0 $y_mirror] {
     label_at $name $layer $x $y
     port make [incr index]
 }
-# Nets that the benches probe, and two more
+# Nets that the benches probe, and more for a look at the pull-down
 foreach {name layer x y} [list \
         tail m2 60.0 $y_tail \
-        fold m2 95.0 $lane(1) \
-        mirror m2 50.0 $y_mirror \
         diode_source m2 76.0 $link(0) \
         output_source m2 80.0 $link(1) \
         standing_bias m2 135.0 $lane(4) \
@@ -726,7 +797,11 @@ foreach {name layer x y} [list \
         sink_bias m2 160.0 $y_sink_bias_lower \
         sink_source m2 160.0 51.0 \
         cascode m2 130.0 $gate_lane(0) \
-        fold_level m2 160.0 $link(1)] {
+        fold_level m2 160.0 $link(1) \
+        pulldown_source m2 183.5 $y_sense \
+        sense m2 118.0 $lane(2) \
+        deficit m2 180.0 $y_deficit \
+        pulldown m2 190.0 $y_pulldown] {
     label_at $name $layer $x $y
 }
 
