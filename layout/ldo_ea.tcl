@@ -563,8 +563,8 @@ set pfets {
     Mpb p 8 4 1
     Mpbc p 4 0.5 1
     Mcb p 4 0.5 1
-    Mdp p 1 1 1
-    Mdo p 5 1 1
+    Mdp p18 1 1 1
+    Mdo p18 8 1 1
     Mrd p 2 0.6 1
     Mrm p 2 0.6 1
 }

@@ -61,9 +61,11 @@ carries only Mref's current} 3850 -760 0 0 0.2 0.2 {}
 T {Mcg: nfet 1/0.5 from cascode, off at rest (sense
 near fold); when Msense falls short of Mref it supplies
 the deficit, so sense never falls further} 4450 -510 0 0 0.2 0.2 {}
-T {Mdp, Mdo: lvt diode 1/1 and copy 5/1, the deficit
-times five} 4450 -1010 0 0 0.2 0.2 {}
-T {Mdef: nfet diode 1/1, carries the deficit times five} 5050 -510 0 0 0.2 0.2 {}
+T {Mdp, Mdo: pfet diode 1/1 and copy 8/1, about 1.7 times
+the deficit at tt, since the narrow diode carries more per um;
+standard threshold, since an lvt copy leaked about 0.1 uA at
+125 C with no deficit} 4450 -1010 0 0 0.2 0.2 {}
+T {Mdef: nfet diode 1/1, carries Mdo's copy} 5050 -510 0 0 0.2 0.2 {}
 T {Rf, Cf: 480 kOhm of res_high_po and 20 x 20 um of MIM,
 the pole near 300 kHz; near 1 MHz the pull-down rang
 with the loop after start-up} 5650 -1190 0 0 0.2 0.2 {}
@@ -932,7 +934,7 @@ C {devices/lab_pin.sym} 3720 -650 0 1 {name=l201 lab=sense}
 C {devices/lab_pin.sym} 3660 -600 0 0 {name=l202 lab=vbn}
 C {devices/lab_pin.sym} 3720 -550 0 1 {name=l203 lab=vss}
 C {devices/lab_pin.sym} 3780 -600 0 1 {name=l204 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 4300 -850 0 0 {name=Mdp
+C {sky130_fd_pr/pfet_01v8.sym} 4300 -850 0 0 {name=Mdp
 L=1
 W=1
 nf=1
@@ -943,7 +945,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
+model=pfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 4320 -800 0 1 {name=l205 lab=deficit_p}
@@ -968,9 +970,9 @@ C {devices/lab_pin.sym} 4320 -400 0 1 {name=l209 lab=deficit_p}
 C {devices/lab_pin.sym} 4260 -350 0 0 {name=l210 lab=cascode}
 C {devices/lab_pin.sym} 4320 -300 0 1 {name=l211 lab=sense}
 C {devices/lab_pin.sym} 4380 -350 0 1 {name=l212 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 4900 -850 0 0 {name=Mdo
+C {sky130_fd_pr/pfet_01v8.sym} 4900 -850 0 0 {name=Mdo
 L=1
-W=5
+W=8
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -979,7 +981,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
+model=pfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 4920 -800 0 1 {name=l213 lab=deficit}
