@@ -1,0 +1,13 @@
+# Pull-down pole and start-up ringing
+
+## What failed
+
+The first trials of the smooth pull-down put its filter pole near 1 MHz, as the architecture's gate-slew budget asks, with a copy that rises from nothing at a third of the cascode's rest current to about 4.6 uA at tt (an incremental gain of about 4.5 against the cascode current). In the startup bench at tt, once vout caught up with ref_f near 215 us, it rang at about 1.25 MHz for some 15 us, 12.5 mV peak-to-peak in a 1 us window less its trend. With the pole near 3 MHz the ringing grew to 53 mV. These figures come from exploratory transients of trial netlists at 20 ns steps, outside the project, which are not kept.
+
+## Cause
+
+While vout tracks the still-rising ref_f after the clamp's release, the pass device runs at a low current and the start-up timer still pulls gate up, so the loop crosses unity near 1 MHz, not at the 8 MHz to 14 MHz of regulation. The pull-down conducts there, multiplies the loop gain by 1 + k, and a pole near 1 MHz adds its full phase lag at that crossover.
+
+## Fix
+
+Rf is 480 kOhm of res_high_po and Cf 20 x 20 um of MIM, which with Mpull's gate puts the pole near 300 kHz, and the copy reaches about 2.9 uA at tt (gain about 3.4). In the startup bench with 20 ns steps on the extracted core, vout no longer rings after it meets ref_f at any corner (under 0.35 mV in any 1 us window from 3 us after that point, precharged or not). A sharp bend is left where vout meets ref_f, 4.8 mV in a 1 us window at tt and 28 mV to 35 mV at the cold corners; the cold corners' bend is 19 mV with the pull-down removed, so it comes from the sink's slew, not from the pull-down. With the pull-down held at half its current by a current into gate, the phase margin at no load falls from 53.8 to 44.8 degrees at tt and from 52.3 to 46.0 degrees at sf_cold; the gain margin stays at 9.2 dB to 10.4 dB.
