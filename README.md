@@ -20,13 +20,13 @@ bohea-rail is a capacitor-less 1.2 V linear regulator on SKY130 for the VCO and 
 
 The pair's difference current reaches the pass gate through a folded output branch. The ref device's drain is the folding node, and a pfet cascode carries the mirror's output current less the ref device's, plus a standing current of about 2.5 uA, down to gate, where a degenerated sink loads it. The gate can therefore swing far below the pair's tail while the input devices stay saturated, which the pass device needs at 1.6 V and -40 C. In exploratory operating points of the schematic through `signoff sim`, the folding node sits 0.32 V (sf_cold) to 0.59 V (fs_hot, 5 mA) below vin, and with fb held 50 mV from ref the gate reaches 0 V and comes within 0.25 V of vin at every corner.
 
-The four leaf cells are xschem schematics in `xschem/`, edited as schematics, with the reason for each size in a text beside its device. The top level, `spice/bohea_rail.spice`, is a hand-written SPICE subcircuit that joins them and carries estimated wire loads on the nets between blocks. ldo_ea and ldo_bias are drawn in Magic by the scripts in `layout/`, from the kit's device generators; the guide Layout of the core, in doc/, shows both and gives their floor plans and areas (23,724 um^2 and 2,158 um^2).
+The four leaf cells are xschem schematics in `xschem/`, edited as schematics, with the reason for each size in a text beside its device. The top level, `spice/bohea_rail.spice`, is a hand-written SPICE subcircuit that joins them and carries estimated wire loads on the nets between blocks. ldo_ea and ldo_bias are drawn in Magic by the scripts in `layout/`, from the kit's device generators; the guide Layout of the core, in doc/, shows both and gives their floor plans and areas (27,125 um^2 and 2,158 um^2).
 
 | cell | what it holds |
 |---|---|
 | ldo_bias | beta multiplier (nfet ratio 8, res_high_po, pfet_01v8_lvt mirror) with a start-up injector; 2.5 uA unit current at tt on vbn |
 | ldo_filter | 2.2 MOhm of res_high_po in eight segments, 60 pF of cap_mim_m3_1 |
-| ldo_ea | input pair, degenerated lvt mirror with a cascode on its diode side, tail of five bias units, folding cascode, standing source and sink copied from one reference branch, switched pull-down of about 5 uA that acts only when the folding node collapses, start-up clamp released by a replica of the pair and by a timer of 130 us to 290 us, pull-up on fb |
+| ldo_ea | input pair, degenerated lvt mirror with a cascode on its diode side, tail of five bias units, folding cascode, standing source and sink copied from one reference branch, pull-down that is off at rest and whose current grows smoothly, through a pole near 300 kHz, as the cascode current falls below about a third of its rest value, to about 2.9 uA at tt; fold and mirror, the two summing nodes, are ports, start-up clamp released by a replica of the pair and by a timer of 130 us to 290 us, pull-up on fb |
 | ldo_pass | pfet_01v8 pass device of 3 mm at L = 0.3 um, 100 pF output MIM, 120 uA bleed, Miller Cc of 11 pF with Rz of 4.3 kOhm and Cz of 3.2 pF across it |
 
 ## Results
@@ -61,7 +61,7 @@ The drawn cells are signed off alone too, each at tt, slow_cold and fast_hot on 
 
 | configuration | DRC | LVS | row, worst | faults | verdict |
 |---|---|---|---|---|---|
-| signoff/ldo_ea.toml | zero errors | 47 devices, 6 ports match | amplifier 1/f corner 7.65 kHz at slow_cold, at most 10 kHz | layout fault joined_mirror_wells caught by LVS, circuit fault narrow_input_pair caught by the 1/f corner | SIGNOFF PASS |
+| signoff/ldo_ea.toml | zero errors | 51 devices, 8 ports match | amplifier 1/f corner 7.64 kHz at slow_cold, at most 10 kHz | layout fault joined_mirror_wells caught by LVS, circuit fault narrow_input_pair caught by the 1/f corner | SIGNOFF PASS |
 | signoff/ldo_bias.toml | zero errors | 9 devices, 3 ports match | bias start-up 8.65 us at slow_cold, at most 20 us | none | SIGNOFF PASS |
 
 The psrr and accuracy benches also print the ref device's Vds, the folding node less the tail, which must stay above 0.3 V. With the core extracted it is 0.73 V at sf_cold in the psrr run and 667 mV or more over every mismatch sample of the accuracy runs.

@@ -8,7 +8,7 @@ Every row of `signoff run signoff/bohea_rail.toml` now simulates the extracted l
 
 | cell | size | area | wiring capacitance | drawn sign-off | row on the cell alone (extracted), worst |
 |---|---|---|---|---|---|
-| ldo_ea | 175.1 um by 135.5 um | 23,724 um^2 | 886.6 fF | `signoff run signoff/ldo_ea.toml`: SIGNOFF PASS, zero DRC errors in the KLayout deck and in Magic's full rules, LVS 47 devices and 6 ports match, both planted faults caught | ea_flicker_corner 7.65 kHz at slow_cold (5.01 at tt, 4.56 at fast_hot), at most 10 kHz |
+| ldo_ea | 200.2 um by 135.5 um | 27,125 um^2 | 961.0 fF | `signoff run signoff/ldo_ea.toml`: SIGNOFF PASS, zero DRC errors in the KLayout deck and in Magic's full rules, LVS 51 devices and 8 ports match, both planted faults caught | ea_flicker_corner 7.64 kHz at slow_cold (4.99 at tt, 4.61 at fast_hot), at most 10 kHz |
 | ldo_bias | 24.0 um by 90.0 um | 2,158 um^2 | 168.6 fF | `signoff run signoff/ldo_bias.toml`: SIGNOFF PASS, zero DRC errors, LVS 9 devices and 3 ports match | bias_startup 8.65 us at slow_cold (6.98 at tt, 6.62 at fast_hot), at most 20 us |
 
 Area and wiring capacitance are the figures of those two runs. Antenna and density rules are not run by them.
@@ -22,10 +22,12 @@ ldo_ea's configuration lists ldo_bias too, so its bench biases vbn from the extr
 | place (um, from the lower left) | what sits there |
 |---|---|
 | x 0 to 117.5, y 0 to 62.5 | input pair in its substrate ring: two rows of ten 25/10 fingers, ABBA over BAAB (A is M1, B is M2) with a vss dummy at each row end, drains and the one tail strap in the channel between the rows |
-| x 117 to 174.5, y 0 to 48 | the other nfets in a second substrate ring: tail Mt, replica tail, replica pair, sink M7, the reference and bias branches, pull-down, release sink and pull-up bias; R7 and R10 at the right |
+| x 117 to 174.5, y 0 to 48 | the other nfets in a second substrate ring: tail Mt, replica tail, replica pair, sink M7, the reference and bias branches, the pull-down's reference Mref and common gate Mcg, release sink and pull-up bias; R7 and R10 at the right |
+| x 174.5 to 200, y 0 to 62.5 | the same ring's right end, past a tap column: the pull-down's diode Mdef, Mpull (three 10/1 fingers), Rs and Rf (twelve 40 um segments) |
 | y 63 to 90 | pfet row above a drain channel and below a gate channel: every pfet in an n-well and n-tap ring of its own, since most have their body at their source; the mirror is M3 M4 M4 M3 between two dummies, each finger 12.5/0.6 in a well alike |
 | y 91 to 135 | the poly resistors, straight segments of one width joined in metal 1: R3 and R4 side by side in one orientation above the mirror, the long reference resistors at the right, Crel among them |
 | x 1 to 38, y 65 to 100 | the timer capacitor Ch |
+| x 178 to 200, y 89 to 111 | the pull-down's filter capacitor Cf |
 
 The pair's ref and fb gates run on matched tracks: ref near and fb far above the top row, the reverse below the bottom row, and one metal 3 riser of the same length for each. Outside the pair, ref goes on to the replica pair and fb to its pull-up, so extraction gives 112 fF on ref and 98 fF on fb; the couplings from the drains, fold to ref (19.6 fF) and mirror to fb (20.2 fF), are equal.
 
@@ -33,11 +35,11 @@ Labelled on metal in the top cell, so that benches and faults can probe them (De
 
 | kind | nets |
 |---|---|
-| ports, in order | vin, vss, vbn, ref, fb, gate |
-| probed by benches | tail, fold, mirror, diode_source, output_source, standing_bias, standing_source, sink_bias, sink_source |
-| for debugging | cascode, fold_level |
+| ports, in order | vin, vss, vbn, ref, fb, gate, fold, mirror |
+| probed by benches | tail, diode_source, output_source, standing_bias, standing_source, sink_bias, sink_source, pulldown_source (the pull-down's current over Rs) |
+| for debugging | cascode, fold_level, sense, deficit, pulldown |
 
-Extracted capacitance to all other nets on the high-impedance nodes: fold 81.4 fF, mirror 77.8 fF, gate 20.5 fF, tail 118.1 fF.
+Extracted capacitance to all other nets on the high-impedance nodes: fold 80.1 fF, mirror 77.8 fF, gate 25.1 fF, tail 118.1 fF.
 
 ## ldo_bias
 
