@@ -53,7 +53,7 @@ Mnc half a bias unit} 3250 -760 0 0 0.2 0.2 {}
 T {Pull-down on the folding current's deficit} 3700 -1270 0 0 0.3 0.3 {}
 T {Its current grows smoothly as the cascode current falls below a third of
 its rest value, through a pole near 300 kHz, and it is off at rest} 3700 -1230 0 0 0.2 0.2 {}
-T {Msense: lvt 1/1 beside M6, a replica of about 1/16
+T {Msense: lvt 1/1 beside M6, a replica of about 1/14
 of the cascode current at tt; Mref: nfet 1/3 from vbn,
 about 60 nA at tt, sets the threshold at about a third
 of the rest current; at rest Msense is in triode and
@@ -61,7 +61,7 @@ carries only Mref's current} 3850 -760 0 0 0.2 0.2 {}
 T {Mcg: nfet 1/0.5 from cascode, off at rest (sense
 near fold); when Msense falls short of Mref it supplies
 the deficit, so sense never falls further} 4450 -510 0 0 0.2 0.2 {}
-T {Mdp, Mdo: pfet diode 1/1 and copy 8/1, about 1.7 times
+T {Mdp, Mdo: pfet diode 1/1 and copy 8/1, about 2.3 times
 the deficit at tt, since the narrow diode carries more per um;
 standard threshold, since an lvt copy leaked about 0.1 uA at
 125 C with no deficit} 4450 -1010 0 0 0.2 0.2 {}
@@ -69,9 +69,10 @@ T {Mdef: nfet diode 1/1, carries Mdo's copy} 5050 -510 0 0 0.2 0.2 {}
 T {Rf, Cf: 480 kOhm of res_high_po and 20 x 20 um of MIM,
 the pole near 300 kHz; near 1 MHz the pull-down rang
 with the loop after start-up} 5650 -1190 0 0 0.2 0.2 {}
-T {Mpull, Rs: nfet 30/1 in three fingers over about 5 kOhm,
-30 times Mdef's current less the degeneration, about
-3.3 uA at most at tt; pulldown_source reads its current} 5650 -260 0 0 0.2 0.2 {}
+T {Mpull, Rs: nfet 30/1 in three fingers over about 6 kOhm,
+about 21 times Mdef's current, 2.9 uA at most at tt,
+2.1 uA at the cold corners; pulldown_source reads its
+current} 5650 -260 0 0 0.2 0.2 {}
 T {Start-up clamp and its release replica} 100 280 0 0 0.3 0.3 {}
 T {Replica of the pair at 1/12.5: Mr and Mrr 16/10,
 Mrt 8/1, Rrd 380 kOhm and Mrd lvt 2/0.6 as R3 and M3} 250 360 0 0 0.2 0.2 {}
