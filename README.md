@@ -36,26 +36,26 @@ All figures come from one `signoff run signoff/bohea_rail.toml` with ldo_ea and 
 | row | limit | worst, extracted core | where | status |
 |---|---|---|---|---|
 | integrated output noise, 100 Hz to 100 kHz, 5 mA | at most 30 uVrms (15 stretch) | 14.6 uVrms | fast_hot | met, stretch met |
-| PSRR at 10 kHz, 5 mA | at least 40 dB (46 stretch) | 41.92 dB | slow_cold | met (44.1 dB at tt), stretch missed |
-| phase margin at 0, 1, 5 mA | at least 45 deg | 52.4 deg | sf_cold, 0 mA | met |
+| PSRR at 10 kHz, 5 mA | at least 40 dB (46 stretch) | 41.90 dB | slow_cold | met (44.0 dB at tt), stretch missed |
+| phase margin at 0, 1, 5 mA | at least 45 deg | 52.3 deg | sf_cold, 0 mA | met |
 | phase margin with 20 pF at vout | at least 45 deg | 49.6 deg | sf_cold, 0 mA | met |
-| load step 0.5 to 5 mA, 1 us edges | at most 120 mV | 50.5 mV | slow_cold | met |
+| load step 0.5 to 5 mA, 1 us edges | at most 120 mV | 50.6 mV | slow_cold | met |
 | load step with 20 pF at vout | at most 120 mV | 50.8 mV | slow_cold | met |
-| output error at 0 mA, 3 sigma | within 15 mV | 4.6 mV | sf_cold | met |
-| output error at 5 mA, 3 sigma | within 15 mV | -4.8 mV | fs_hot | met |
-| quiescent current, 1.8 V, no load | at most 150 uA | 146.2 uA | tt | met |
+| output error at 0 mA, 3 sigma | within 15 mV | 4.9 mV | sf_cold | met |
+| output error at 5 mA, 3 sigma | within 15 mV | -5.1 mV | fs_hot | met |
+| quiescent current, 1.8 V, no load | at most 150 uA | 146.1 uA | tt | met |
 | amplifier 1/f corner | at most 10 kHz | 7.6 kHz | slow_cold | met |
 | amplifier load gm over pair gm, noise-weighted | under 0.333 | 0.277 | slow_cold | met |
 | bias start-up on a 10 us ramp | at most 20 us | 8.8 us | sf_cold | met |
-| output start-up on a 10 us ramp | at most 2000 us | 746 us | sf_cold | met |
-| start-up overshoot | at most 120 mV | 0 mV | every corner | met |
-| start-up overshoot with the filter already charged | at most 120 mV | 93.1 mV | sf_cold | met |
-| regulation at 0 and 5 mA | at most 15 mV | 3.2 mV | fs_hot | met (1.1 mV at tt) |
+| output start-up on a 10 us ramp | at most 2000 us | 742 us | sf_cold | met |
+| start-up overshoot | at most 120 mV | 0.001 mV | fast_hot | met |
+| start-up overshoot with the filter already charged | at most 120 mV | 71.9 mV | sf_cold | met |
+| regulation at 0 and 5 mA | at most 15 mV | 2.7 mV | fs_hot | met (1.3 mV at tt) |
 | noise integrator against kT/C | within 5 % | -0.006 % | every corner | met |
-| model PSRR less the transistors', 10 kHz, 5 mA | within 2 dB | 0.32 dB | sf_cold | met (model) |
-| model PSRR, 10 kHz, 5 mA | at least 40 dB (own row) | 42.10 dB | slow_cold | met (model) |
+| model PSRR less the transistors', 10 kHz, 5 mA | within 2 dB | 0.33 dB | sf_cold | met (model) |
+| model PSRR, 10 kHz, 5 mA | at least 40 dB (own row) | 42.08 dB | slow_cold | met (model) |
 
-The two model rows come from the Verilog-A model in the same run: the command bench model_psrr simulates the four blocks alone at each corner, fits the model's parameters to them and runs the model beside the transistor psrr deck. The planted fault fourfold_compensation_capacitor (Cc placed as four units) fails both psrr (30.2 dB) and the model's own row (30.6 dB), so the model follows the blocks. The run ends SIGNOFF PASS.
+The two model rows come from the Verilog-A model in the same run: the command bench model_psrr simulates the four blocks alone at each corner, fits the model's parameters to them and runs the model beside the transistor psrr deck. The planted fault fourfold_compensation_capacitor (Cc placed as four units) fails both psrr (30.2 dB) and the model's own row (30.6 dB), so the model follows the blocks. The run ends SIGNOFF OPEN: its one failing row is the chopped mode's 1/f corner, whose cell is not built yet and which signoff/pending lists.
 
 The drawn cells are signed off alone too, each at tt, slow_cold and fast_hot on its extracted netlist:
 
@@ -64,7 +64,7 @@ The drawn cells are signed off alone too, each at tt, slow_cold and fast_hot on 
 | signoff/ldo_ea.toml | zero errors | 51 devices, 8 ports match | amplifier 1/f corner 7.64 kHz at slow_cold, at most 10 kHz | layout fault joined_mirror_wells caught by LVS, circuit fault narrow_input_pair caught by the 1/f corner | SIGNOFF PASS |
 | signoff/ldo_bias.toml | zero errors | 9 devices, 3 ports match | bias start-up 8.65 us at slow_cold, at most 20 us | none | SIGNOFF PASS |
 
-The psrr and accuracy benches also print the ref device's Vds, the folding node less the tail, which must stay above 0.3 V. With the core extracted it is 0.73 V at sf_cold in the psrr run and 667 mV or more over every mismatch sample of the accuracy runs.
+The psrr and accuracy benches also print the ref device's Vds, the folding node less the tail, which must stay above 0.3 V. With the core extracted it is 0.73 V at sf_cold in the psrr run and 675 mV or more over every mismatch sample of the accuracy runs.
 
 The datasheet, `doc/datasheet.md`, gives every figure over the five corners with its source and run, the typical curves, both layouts and how to connect the regulator. The guide Behavioural model, `doc/model.md`, gives the model's equations, its block runs and its agreement with the transistors, and the guide Model sweeps, `doc/model_sweeps.md`, the long sweeps on it.
 
