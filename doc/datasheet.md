@@ -61,24 +61,24 @@ Accuracy figures are the 3-sigma bounds of 40 mismatch samples at each corner; t
 | parameter | conditions | min | typ | max | unit | source |
 |---|---|---|---|---|---|---|
 | integrated output noise | 100 Hz to 100 kHz, 5 mA | 10.6 | 12.3 | 14.6 | uVrms | extracted, run E |
-| supply rejection | 10 kHz, 5 mA | 41.9 | 44.1 | 45.8 | dB | extracted, run E |
-| supply rejection of the model | 10 kHz, 5 mA | 42.1 | 44.2 | 45.8 | dB | model, run E |
-| model less transistors, supply rejection | 10 kHz, 5 mA | 0.0331 | 0.101 | 0.323 | dB | model, run E |
-| phase margin | no load | 52.4 | 53.6 | 55.8 | deg | extracted, run E |
-| phase margin | 1 mA | 78.5 | 83.2 | 86.1 | deg | extracted, run E |
-| phase margin | 5 mA | 84.8 | 88.7 | 89.5 | deg | extracted, run E |
-| phase margin | no load, 20 pF at vout | 49.6 | 50.6 | 52.6 | deg | extracted, run E |
-| load-step excursion | 0.5 to 5 mA and back, 1 us edges | 40.8 | 41.0 | 50.5 | mV | extracted, run E |
-| load-step excursion | as above, 20 pF at vout | 40.5 | 41.4 | 50.8 | mV | extracted, run E |
-| output less vref | no load, 3 sigma of mismatch | -1.63 | 1.25 | 4.62 | mV | extracted, run E |
-| output less vref | 5 mA, 3 sigma of mismatch | -4.82 | 0.983 | 4.37 | mV | extracted, run E |
-| output error after start-up | 0 and 5 mA, no mismatch | 1.07 | 1.07 | 3.18 | mV | extracted, run E |
+| supply rejection | 10 kHz, 5 mA | 41.9 | 44.0 | 45.8 | dB | extracted, run E |
+| supply rejection of the model | 10 kHz, 5 mA | 42.1 | 44.1 | 45.8 | dB | model, run E |
+| model less transistors, supply rejection | 10 kHz, 5 mA | 0.00480 | 0.101 | 0.325 | dB | model, run E |
+| phase margin | no load | 52.3 | 53.8 | 56.0 | deg | extracted, run E |
+| phase margin | 1 mA | 78.9 | 83.6 | 86.2 | deg | extracted, run E |
+| phase margin | 5 mA | 85.5 | 88.9 | 89.5 | deg | extracted, run E |
+| phase margin | no load, 20 pF at vout | 49.6 | 50.7 | 52.7 | deg | extracted, run E |
+| load-step excursion | 0.5 to 5 mA and back, 1 us edges | 40.8 | 41.2 | 50.6 | mV | extracted, run E |
+| load-step excursion | as above, 20 pF at vout | 40.5 | 41.5 | 50.8 | mV | extracted, run E |
+| output less vref | no load, 3 sigma of mismatch | -1.81 | 1.18 | 4.93 | mV | extracted, run E |
+| output less vref | 5 mA, 3 sigma of mismatch | -5.10 | 0.914 | 4.69 | mV | extracted, run E |
+| output error after start-up | 0 and 5 mA, no mismatch | 1.26 | 1.29 | 2.74 | mV | extracted, run E |
 | input current | no load, bleed included; tt only | - | 146 | - | uA | extracted, run E |
-| start-up time to within 15 mV | 10 us vin ramp, vref ramping | 493 | 609 | 746 | us | extracted, run E |
-| start-up overshoot | 10 us vin ramp, vref ramping | 0 | 0 | 0 | mV | extracted, run E |
-| start-up overshoot | vref up before vin | 22.0 | 77.4 | 93.1 | mV | extracted, run E |
+| start-up time to within 15 mV | 10 us vin ramp, vref ramping | 493 | 607 | 742 | us | extracted, run E |
+| start-up overshoot | 10 us vin ramp, vref ramping | 0 | 0 | 0.001000 | mV | extracted, run E |
+| start-up overshoot | vref up before vin | 22.3 | 36.0 | 71.9 | mV | extracted, run E |
 | bias start-up time | 10 us vin ramp | 6.55 | 6.98 | 8.81 | us | extracted, run E |
-| amplifier 1/f corner | amplifier as a buffer | 3.89 | 5.01 | 7.65 | kHz | extracted, run E |
+| amplifier 1/f corner | amplifier as a buffer | 3.99 | 4.99 | 7.64 | kHz | extracted, run E |
 | amplifier load gm over pair gm | noise-weighted | 0.251 | 0.252 | 0.277 |  | extracted, run E |
 
 The long sweeps on the model (PSRR and noise from 10 Hz to 10 MHz, vin ripple in the time domain, load-step trains) are in the guide Model sweeps, with their own runs.
@@ -116,6 +116,7 @@ Layouts of the drawn cells, from `make layout-pictures`:
 Every item still open in the sign-off, with its best figure and reason, as signoff/pending lists it:
 
 - `chopped_amplifier`: the chopped error amplifier that moves the flicker corner below 1 kHz is not built yet
+- `bohea_rail:spec:ea_flicker_corner_chopped`: not built yet: ldo_chop, the chopped mode's cell, and its chopped_noise bench come with the chopped mode
 - `vin_dip`: outside CI, on the schematic: design-review case DR7 with vin dipping to 1.3 V overshoots by 352.5 mV at ss_cold_low, 396.4 mV at sf_cold_low and 129.6 mV at ff_passives_high against 120 mV; the release replica cannot tell 1.3 V from 1.6 V at sf_cold under mismatch, three attempts are in the note "Input dip at the cold corners"
 - `crossings`: outside CI, on the schematic: the ea_noise buffer bench holds the gate at 1.2 V, above the folding level at 1.6 V and 125 C, and reads a flicker corner of 24.3 kHz at ff, 11.8 kHz at ss and 10.6 kHz at sf there, 11.1 kHz at ss and 10.4 kHz at sf at -40 C with low passives, against 10 kHz; the whole regulator's output noise at those crossings is 10.8 to 14.5 uVrms
 
