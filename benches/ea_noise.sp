@@ -28,7 +28,7 @@ Vgate_hold gate_source 0 dc {vref} ac 0
 Rgate_hold gate_source gate 1 noisy=0
 
 * Amplifier
-xea vin 0 vbn ref fb gate ldo_ea
+xea vin 0 vbn ref fb gate fold mirror ldo_ea
 
 * Pass device as the gate load
 * Its bleed loads vbn too. Vpass_out holds its output at the reference and
@@ -178,12 +178,12 @@ print white_nv flicker_corner_khz
 * With gate held, gm1 is the holding source's current per volt at fb, one
 * input device's gm. gm3 is the diode's current, read across its resistor,
 * per volt from vin to mirror, with no other load on mirror in it.
-save v(vin) v(fb) v(xea.mirror) v(xea.diode_source) i(vgate_hold)
+save v(vin) v(fb) v(mirror) v(xea.diode_source) i(vgate_hold)
 echo "ea_noise: AC run with gate held"
 ac lin 1 1k 1k
 let gm1 = real(i(vgate_hold) / v(fb))
 let mirror_current = (v(vin) - v(xea.diode_source)) / {$op_plot}.resistor_ohm
-let gm3 = real(mirror_current / (v(vin) - v(xea.mirror)))
+let gm3 = real(mirror_current / (v(vin) - v(mirror)))
 if gm1 <= 0
   echo "ea_noise: error, no pair transconductance"
   quit 1
