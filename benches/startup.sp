@@ -29,7 +29,7 @@ XRcopy copy 0 0 sky130_fd_pr__res_high_po_0p69 l=62
 
 .control
 set num_threads=1
-save v(vin) v(vout) v(vref) v(xdut.gate) v(xdut.xea.diode_source) v(xdut.xea.output_source) i(vcopy)
+save v(vin) v(vout) v(vref) v(xdut.ref_f) v(xdut.xea.diode_source) v(xdut.xea.output_source) i(vcopy)
 * The 50 ns step resolves a 1.5 MHz limit cycle for the ringing figure.
 echo "startup: 2.5 ms transient on a 10 us input ramp, 50 ns step at most"
 tran 1u 2.5m 0 50n
@@ -107,23 +107,15 @@ wrdata startup.txt v(vin) v(vout)
 echo "startup: wrote startup.txt, vin and vout against time"
 
 * start-up clamp release
-* The clamp holds the pass gate at vin until it releases, so the release is
-* taken as the first time after the input ramp that the gate falls 0.2 V
-* below vin, or the ramp's end if it is already that far down there.
-let gate_drop = v(vin) - v(xdut.gate)
-let drop_at_ramp_end = 100
-meas tran drop_at_ramp_end find gate_drop at=10u
-if drop_at_ramp_end > 10
-  echo "startup: error, the gate drop at the end of the input ramp was not found"
-  quit 1
-end
-let release = 10u
-if drop_at_ramp_end < 0.2
-  let release = -1
-  meas tran release when gate_drop=0.2 rise=1 from=10u
-end
+* The timer lets the clamp go over some tens of us. While it still conducts,
+* the loop holds it off with an input error of its current over gm1, so vout
+* lags ref_f. The release is taken as the first time after the input ramp
+* that vout comes within 10 mV of ref_f, when the clamp carries about 1 uA.
+let shortfall = v(xdut.ref_f) - v(vout)
+let release = -1
+meas tran release when shortfall=10m fall=1 from=10u
 if release < 10u
-  echo "startup: error, the pass gate never falls 0.2 V below vin"
+  echo "startup: error, vout never comes within 10 mV of ref_f"
   quit 1
 end
 let clamp_release_us = release * 1e6
