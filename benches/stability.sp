@@ -4,6 +4,8 @@ Loop gain and phase margin by Tian's method
 
 .param iload=0
 .param cload=0
+.param pulldown_hold=0
+.csparam hold = {pulldown_hold}
 
 * Supply through its source impedance
 * .op and .ac take the dc value; the 10 us edge is the start-up ramp.
@@ -31,9 +33,52 @@ Cload vout 0 {cload}
 Vresistor resistor_top 0 dc 0.1
 xresistor resistor_top 0 0 sky130_fd_pr__res_high_po_0p69 l=62
 
+* Current into the pass gate
+* Zero unless pulldown_hold=1, where the run sets it so the pull-down carries
+* half its largest current (Design review of the drawn core, finding CR4). A
+* current at fold cannot hold it there: at DC the loop answers it with the
+* pair's difference current, and the gate's balance keeps the cascode current
+* at the sink's plus the pull-down's, above the pull-down's threshold.
+Igate_hold 0 xdut.gate dc 0
+
+* Copy of the pull-down's source resistor
+* l=5 as in the amplifier; the pull-down's current is the drop across its
+* source resistor over the copy's resistance, read at 0.1 V.
+Vpulldown_resistor pulldown_top 0 dc 0.1
+xpulldown_resistor pulldown_top 0 0 sky130_fd_pr__res_high_po_0p35 l=5
+
 .control
 set num_threads=1
-save v(vin) v(vref) v(vout) v(xdut.xea.diode_source) v(xdut.xea.output_source) i(vresistor) i(vprobe)
+save v(vin) v(vref) v(vout) v(xdut.xea.diode_source) v(xdut.xea.output_source) v(xdut.xea.pulldown_source) i(vresistor) i(vprobe) i(vpulldown_resistor)
+
+* Pull-down held at half its current
+* A sweep of the gate current raises the pull-down's current until the
+* cascode current is gone and the loop lets go of vout. The largest current
+* while vout is still within 50 mV of vref is the pull-down's largest, and the
+* gate current is then set where it carries half of that.
+if hold > 0
+  echo "stability: pull-down held at half its largest current"
+  dc igate_hold 0 15u 0.05u
+  let pulldown_ohm = 0.1 / abs(i(vpulldown_resistor))
+  let regulating = abs(v(vout) - v(vref)) lt 0.05
+  let pulldown = regulating * v(xdut.xea.pulldown_source) / pulldown_ohm
+  let pulldown_max = vecmax(pulldown)
+  if pulldown_max < 0.1u
+    echo "stability: error, the pull-down carries no current while the loop holds vout"
+    quit 1
+  end
+  let half = pulldown_max / 2
+  let gate_current = -1
+  meas dc gate_current find i-sweep when pulldown=$&half rise=1
+  if gate_current < 0
+    echo "stability: error, no gate current holds the pull-down at half its current"
+    quit 1
+  end
+  alter igate_hold dc = $&gate_current
+  let gate_current_ua = 1e6 * gate_current
+  let pulldown_max_ua = 1e6 * pulldown_max
+  print gate_current_ua pulldown_max_ua
+end
 
 * Operating point guard
 * Void the run on a dead bias (Design review of the architecture, finding DR8).
