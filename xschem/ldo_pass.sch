@@ -16,22 +16,22 @@ T {Rz, res_high_po 0.69 x 8 um, about 4.3 kOhm at tt:
 the zero at no load, where Mt is off} 1350 -330 0 0 0.2 0.2 {}
 T {Zero that follows the load} 1700 -900 0 0 0.3 0.3 {}
 T {Mt, 200/0.3 in 20 fingers, in triode across Rz at zero Vds; gate from Md.
-With Rz: about 0.7 kOhm at 1 mA and 0.3 kOhm at 5 mA (tt), 4.3 kOhm
+With Rz: about 0.7 kOhm at 1 mA and 0.27 kOhm at 5 mA (tt), 4.3 kOhm
 at no load, so the zero follows the output pole over load.
 Body at vout, in one well with Md. No Cz: Rz is low at 5 mA, so the
 resonance it damped is gone, and no load gains about 2 dB of margin.} 1950 -330 0 0 0.2 0.2 {}
 T {Md, 5/0.3 diode from vout, same L as Mt: Mt is 40 times as wide,
-so its conductance follows Md's current, the load current over
-about 480. Its gate falls to 55 mV at 5 mA and sf_cold, where
+so its conductance follows Md's current, about the load current
+over 560. Its gate falls to 55 mV at 5 mA and sf_cold, where
 Mn2 leaves saturation and Mt is already fully on.} 2650 -680 0 0 0.2 0.2 {}
 T {Mn1, Mn2, 2/2 mirror, 1:1, long for matching:
 Mr's current less Mc's, into Md} 2650 -330 0 0 0.2 0.2 {}
-T {Mr, one unit of Mp (5/0.3), gate on gate: the pass current
-over about 480 (its Vsd is larger), 0.26 uA at no load at tt,
+T {Mr, one unit of Mp (5/0.3), gate on gate: the pass current over
+400 to 500 (its Vsd is larger), 0.3 uA at no load at tt,
 counted in the quiescent current} 3350 -680 0 0 0.2 0.2 {}
-T {Mc, 2.6/1, the bleed Mb at 1/340: takes the bleed's share of Mr's
-current, with 5 to 20 % to spare at every corner, so Md is off at
-no load and Rz alone sets the zero there} 4050 -330 0 0 0.2 0.2 {}
+T {Mc, 3/1, the bleed Mb at 1/293: takes the bleed's share of Mr's
+current and can sink 5 % (slow_cold) to 24 % more than Mr carries
+at no load, so Md is off there and Rz alone sets the zero} 4050 -330 0 0 0.2 0.2 {}
 T {Wire loads on md, sense and nc, about 20 to 50 fF each, are small beside
 Mt's gate (about 0.5 pF); 100 fF on md and 50 fF on sense and nc moved
 the gain margin by less than 0.1 dB} 1700 -120 0 0 0.2 0.2 {}
@@ -221,7 +221,7 @@ C {devices/lab_pin.sym} 3220 -300 0 1 {name=l36 lab=sense}
 C {devices/lab_pin.sym} 3280 -250 0 1 {name=l37 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 3900 -250 0 0 {name=Mc
 L=1
-W=2.6
+W=3
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
