@@ -22,15 +22,15 @@ Body at vout, in one well with Md. No Cz: Rz is low at 5 mA, so the
 resonance it damped is gone, and no load gains about 2 dB of margin.} 1950 -330 0 0 0.2 0.2 {}
 T {Md, 5/0.3 diode from vout, same L as Mt: Mt is 40 times as wide,
 so its conductance follows Md's current, about the load current
-over 560. Its gate falls to 55 mV at 5 mA and sf_cold, where
+over 600. Its gate falls to 55 mV at 5 mA and sf_cold, where
 Mn2 leaves saturation and Mt is already fully on.} 2650 -680 0 0 0.2 0.2 {}
 T {Mn1, Mn2, 2/2 mirror, 1:1, long for matching:
 Mr's current less Mc's, into Md} 2650 -330 0 0 0.2 0.2 {}
 T {Mr, one unit of Mp (5/0.3), gate on gate: the pass current over
-400 to 500 (its Vsd is larger), 0.3 uA at no load at tt,
+400 to 550 (its Vsd is larger), 0.3 uA at no load at tt,
 counted in the quiescent current} 3350 -680 0 0 0.2 0.2 {}
 T {Mc, 3/1, the bleed Mb at 1/293: takes the bleed's share of Mr's
-current and can sink 5 % (slow_cold) to 24 % more than Mr carries
+current and can sink 6 % (slow_cold) to 22 % more than Mr carries
 at no load, so Md is off there and Rz alone sets the zero} 4050 -330 0 0 0.2 0.2 {}
 T {Wire loads on md, sense and nc, about 20 to 50 fF each, are small beside
 Mt's gate (about 0.5 pF); 100 fF on md and 50 fF on sense and nc moved
