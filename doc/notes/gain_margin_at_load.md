@@ -18,7 +18,7 @@ The nulling resistance now follows the load. A pfet_01v8 of 200/0.3 (Mt) sits in
 | 1 mA | 0.71 kOhm |
 | 5 mA | 0.27 kOhm |
 
-Cz (3.2 pF across Rz) is gone. It damped the resonance of Rz's inductive output at 5 mA (note Nulling-resistor resonance at full load), which needs Rz of kilohms at load. It also put a pole near 12 MHz that cost phase at no load: in an exploratory run of the same circuit with Cz kept, the gain margin at no load was 9.0 to 10.0 dB, and without it 10.6 dB or more.
+Cz (3.2 pF across Rz) is gone. It damped the resonance of Rz's inductive output at 5 mA (note Nulling-resistor resonance at full load), which needs Rz of kilohms at load. It also put a pole near 12 MHz that cost phase at no load: in an exploratory run of an earlier sizing with Cz kept, the gain margin at no load was 9.0 to 10.0 dB, and without it 10.6 dB or more.
 
 The gain margin is the smallest of -gain where the phase passes -180 degrees or its odd multiples, read from the loop-gain table that the stability bench writes. Every case has a single crossing. Worst case over 0 and 20 pF at vout, by `signoff sim signoff/bohea_rail.toml stability --corner C` with the core extracted:
 

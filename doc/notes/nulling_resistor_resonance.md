@@ -11,3 +11,5 @@ Above the zero of Cc and Rz, the pass device with Rz in its gate path and C1 on 
 ## Fix
 
 A 3.2 pF MIM capacitor Cz across Rz shorts Rz above about 12 MHz, so the output stage stays capacitive where the resonance was. The stability bench reports the smallest margin over every unity crossing, not the first one, and in the signoff run of the schematic it finds one crossing at every corner and load, with 79.6 to 96.2 degrees at 1 and 5 mA.
+
+Cz has since been removed. Rz now follows the load (note Gain margin at load) and is about 0.27 kOhm at 5 mA at tt, so the inductance is some sixteen times smaller and the resonance no longer forms; every case of the stability bench has a single unity crossing and a single -180 degree crossing.
