@@ -311,6 +311,28 @@ proc curves::read_run_file {curvesFolder name file columns} {
     return [list $path $table]
 }
 
+# A figure that a run printed as "name = value", from one of its logs
+proc curves::read_figure {curvesFolder name file figure} {
+    set path [file join [run_folder $curvesFolder $name] $file]
+    if {![file readable $path]} {
+        Fail "log '$path' is missing"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set pattern "(?n)^\\s*[string map {. \\.} $figure]\\s*=\\s*(\\S+)\\s*$"
+    set found [regexp -all -inline $pattern $text]
+    if {[llength $found] != 2} {
+        Fail "log '$path' gives $figure [expr {[llength $found] / 2}] times, not once"
+    }
+    set value [lindex $found 1]
+    if {![string is double -strict $value]} {
+        Fail "log '$path' gives $figure as '$value', not a number"
+    }
+    say "read $figure = $value from $path"
+    return $value
+}
+
 # Plots
 
 proc curves::plot_psrr {configuration curvesFolder outputFolder} {
@@ -360,6 +382,7 @@ proc curves::plot_loop_gain {configuration curvesFolder outputFolder} {
     set columns {frequency gain_db phase_deg load_current}
     set names {stability_0ma stability_1ma stability_5ma}
     set blocks ""
+    set titles {}
     foreach name $names {
         lassign [read_run_file $curvesFolder $name loop_gain.txt $columns] \
             path table
@@ -367,6 +390,10 @@ proc curves::plot_loop_gain {configuration curvesFolder outputFolder} {
         check_constant $path [dict get $table load_current] "load current" \
             [lindex [run_entry $name] 3]
         append blocks [datablock $name $table $columns]
+        set phaseMargin [read_figure $curvesFolder $name run.log pm_deg]
+        set gainMargin [read_figure $curvesFolder $name post.log gain_margin_db]
+        lappend titles [format "%g mA, PM %.1f deg, GM %.1f dB" \
+            [expr {1e3 * [lindex [run_entry $name] 3]}] $phaseMargin $gainMargin]
     }
     set script [preamble @OUTPUT@ "Loop gain at 0, 1 and 5 mA load" \
         [caption $configuration $curvesFolder $names]]
@@ -388,7 +415,7 @@ proc curves::plot_loop_gain {configuration curvesFolder outputFolder} {
         "set yrange [-80:100]"
         "set ytics -80,40,100"
         "set key top right"
-        "plot $stability_0ma using 1:2 with lines ls 1 title '0 mA', $stability_1ma using 1:2 with lines ls 2 title '1 mA', $stability_5ma using 1:2 with lines ls 3 title '5 mA'"
+        "plot $stability_0ma using 1:2 with lines ls 1 title '@TITLE0@', $stability_1ma using 1:2 with lines ls 2 title '@TITLE1@', $stability_5ma using 1:2 with lines ls 3 title '@TITLE2@', 0 with lines dt 2 lc rgb '#808080' notitle"
         "unset label 101"
         "unset label 102"
         "set tmargin at screen 0.545"
@@ -399,9 +426,11 @@ proc curves::plot_loop_gain {configuration curvesFolder outputFolder} {
         "set yrange [-450:0]"
         "set ytics -450,90,0"
         "set key off"
-        "plot $stability_0ma using 1:3 with lines ls 1, $stability_1ma using 1:3 with lines ls 2, $stability_5ma using 1:3 with lines ls 3"
+        "plot $stability_0ma using 1:3 with lines ls 1, $stability_1ma using 1:3 with lines ls 2, $stability_5ma using 1:3 with lines ls 3, -180 with lines dt 2 lc rgb '#808080'"
         "unset multiplot"
         ""} "\n"]
+    set script [string map [list @TITLE0@ [lindex $titles 0] \
+        @TITLE1@ [lindex $titles 1] @TITLE2@ [lindex $titles 2]] $script]
     draw [file join $curvesFolder gnuplot] $outputFolder loop_gain.png $script
 }
 

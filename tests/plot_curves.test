@@ -105,5 +105,38 @@ test caption-5 {the loop-gain runs share one caption} -body {
         {stability_0ma stability_1ma stability_5ma}] 0
 } -result "signoff sim signoff/bohea_rail.toml stability --corner tt --at iload=0 | 0.001 | 0.005, one run each (tt, 1.8 V, 27 C)"
 
+# Margins read from the stability runs' logs
+
+test figure-1 {the phase and gain margins are read from the run's logs} -body {
+    file delete -force [file join $scratchFolder curves]
+    run_folder stability_5ma stability tt_iload_0.005 "* run at tt, 1.8 V, 27 C" \
+        $extractedCells [list run.log "dc_gain_db = 9.2e+01\npm_deg = 6.9283e+01\n" \
+            post.log "gain_margin: reading\ngain_margin_db = 11.7076\n"]
+    set curves [file join $scratchFolder curves]
+    list [curves::read_figure $curves stability_5ma run.log pm_deg] \
+        [curves::read_figure $curves stability_5ma post.log gain_margin_db]
+} -result {6.9283e+01 11.7076}
+
+test figure-2 {a missing post log fails} -body {
+    file delete -force [file join $scratchFolder curves]
+    run_folder stability_5ma stability tt_iload_0.005 "* run at tt, 1.8 V, 27 C" \
+        $extractedCells [list run.log "pm_deg = 6.9283e+01\n"]
+    curves::read_figure [file join $scratchFolder curves] stability_5ma post.log gain_margin_db
+} -returnCodes error -match glob -result "*post.log' is missing"
+
+test figure-3 {a figure given twice fails} -body {
+    file delete -force [file join $scratchFolder curves]
+    run_folder stability_5ma stability tt_iload_0.005 "* run at tt, 1.8 V, 27 C" \
+        $extractedCells [list run.log "pm_deg = 6.9e+01\npm_deg = 5.1e+01\n"]
+    curves::read_figure [file join $scratchFolder curves] stability_5ma run.log pm_deg
+} -returnCodes error -match glob -result "*gives pm_deg 2 times, not once"
+
+test figure-4 {a garbled figure fails} -body {
+    file delete -force [file join $scratchFolder curves]
+    run_folder stability_5ma stability tt_iload_0.005 "* run at tt, 1.8 V, 27 C" \
+        $extractedCells [list post.log "gain_margin_db = 11.7.0\n"]
+    curves::read_figure [file join $scratchFolder curves] stability_5ma post.log gain_margin_db
+} -returnCodes error -match glob -result "*gives gain_margin_db as '11.7.0', not a number"
+
 cleanupTests
 file delete -force $scratchFolder
