@@ -62,7 +62,10 @@ save v(vin) v(fb) v(gate) v(gate_source) v(fb_source) v(xea.diode_source) v(xea.
 * Gate voltage for 5 mA
 * The pass device, with the bleed on, gives 5 mA into its held output.
 echo "ea_noise: gate voltage that carries 5 mA"
-dc vgate_hold 0 $&supply 1m
+* 5 mV steps keep the sweep short; the pass current is smooth enough in the
+* gate for a straight line between points.
+let gate_top = supply - 0.2
+dc vgate_hold 0.1 $&gate_top 5m
 let gate_full = -1
 meas dc gate_full find v(gate_source) when i(vpass_out)=5m
 if gate_full < 0
@@ -72,19 +75,28 @@ end
 alter vgate_hold dc = $&gate_full
 
 * Feedback input for zero gate current
-* The pair's offset is nulled so the cascode carries the sink's current,
-* as in the regulator.
+* The pair's offset is nulled so the cascode carries the sink's current, as
+* in the regulator. Two secant steps on the slope read over 1 mV find it.
+* Each op opens a new plot, so values cross over as variables.
 echo "ea_noise: feedback input for zero gate current"
-let low = reference - 0.05
-let high = reference + 0.05
-dc vfb_source $&low $&high 0.1m
-let feedback_null = -1
-meas dc feedback_null find v(fb_source) when i(vgate_hold)=0
-if feedback_null < 0
-  echo "ea_noise: error, no feedback input nulls the gate current"
+op
+set current_at_reference = "$&i(vgate_hold)"
+let nudged = reference + 1m
+alter vfb_source dc = $&nudged
+op
+let slope = (i(vgate_hold) - $current_at_reference) / 1m
+if slope <= 0
+  echo "ea_noise: error, the gate current does not rise with fb"
   quit 1
 end
+set slope_value = "$&slope"
+let feedback_null = reference - $current_at_reference / slope
 alter vfb_source dc = $&feedback_null
+set feedback_value = "$&feedback_null"
+op
+let feedback_null = $feedback_value - i(vgate_hold) / $slope_value
+alter vfb_source dc = $&feedback_null
+print feedback_null
 
 * Operating point guard
 * Void the run on a dead bias (Design review of the architecture, finding DR8).
