@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it. They worked concrete cases through it by hand and reported only faults they could show. A second review of the plan added SR1 and SR2. Findings N1 to N3 were found later, in the first-cut simulations, and changed the plan. The first cut was then reviewed as netlists over the five corners (R1 to R3), with the plan's next steps (NR1 to NR5), and the folded output branch that R1 called for was reviewed before it was built (FR1 to FR4).
+The plan was reviewed before design work by reviewers who had no part in it. They worked concrete cases through it by hand and reported only faults they could show. A second review of the plan added SR1 and SR2. Findings N1 to N3 were found later, in the first-cut simulations, and changed the plan. The first cut was then reviewed as netlists over the five corners (R1 to R3), with the plan's next steps (NR1 to NR5), and the folded output branch that R1 called for was reviewed before it was built (FR1 to FR4). The drawn core was then read as netlists and waveforms (RV1 to RV3), and the chopped mode's plan was reviewed before design work (CR1 to CR5).
 
 Each result below comes from the sign-off of the schematics alone (``make schematic-signoff``, the same figures as ``signoff run signoff/bohea_rail.toml`` before the core was drawn), or from the named case in ``tests/cases`` run by ``make crossings``, and says which. SR1, NR3, NR4 and NR5 are covered by the drawn core and name their runs: ``signoff run signoff/bohea_rail.toml`` with ldo_ea and ldo_bias extracted, and ``signoff run signoff/ldo_ea.toml``. The corners are tt (1.8 V, 27 C), slow_cold (ss, 1.6 V, -40 C, high passives), fast_hot (ff, 1.98 V, 125 C, low passives), sf_cold (sf, 1.6 V, -40 C, high passives) and fs_hot (fs, 1.98 V, 125 C, low passives).
 
@@ -42,8 +42,8 @@ Each result below comes from the sign-off of the schematics alone (``make schema
    * - DR6
      - The phase margin at no load left out the pass gate capacitance and the mirror pole.
      - blocks phase_margin at 0 mA
-     - Miller Cc of 11 pF with Rz of 4.3 kOhm and Cz of 3.2 pF across it (N2), bleed of 120 uA at tt.
-     - stability: 55.3 to 58.4 degrees at 0 mA, worst at sf_cold. iq 146.2 uA at tt. Met.
+     - Miller Cc of 11 pF with Rz of 4.3 kOhm at no load (RV1), bleed of 120 uA at tt.
+     - stability, core extracted: 54.6 to 58.9 degrees at 0 mA, worst at sf_cold. iq 146.4 uA at tt. Met.
    * - DR7
      - With the filter already charged, the output follows vin to 1.5 to 1.65 V during start-up.
      - blocks startup_overshoot in those cases
@@ -92,8 +92,8 @@ Each result below comes from the sign-off of the schematics alone (``make schema
    * - N2
      - Rz with the gate capacitance makes vout inductive, and the loop crosses unity again near 50 MHz at 5 mA.
      - blocks stability at load
-     - Cz across Rz; stability judges the smallest margin over every crossing (note "Nulling-resistor resonance at full load").
-     - stability: one crossing at every corner and load. Met.
+     - Cz across Rz in the first cut; since RV1, Rz falls to about 0.27 kOhm at 5 mA and Cz is gone. stability judges the smallest margin over every crossing (note "Nulling-resistor resonance at full load").
+     - stability, core extracted: one unity crossing at every corner and load. Met.
    * - N3
      - At slow_cold and 5 mA the ref device leaves saturation and couples supply ripple into ref_f.
      - blocks psrr at slow_cold
@@ -159,3 +159,43 @@ Each result below comes from the sign-off of the schematics alone (``make schema
      - costs margin on accuracy
      - A cascode on the mirror's diode side (Mc3) holds M3's drain at the folding level, so M3 and M4 see the same Vds (note "Mirror size at sf_cold").
      - regulation (one nominal sample) 1.1 to 1.9 mV at tt, slow_cold and fast_hot, 2.3 mV at sf_cold and 3.1 mV at fs_hot, over the 2 mV target there: at 125 C the lvt mirror's Vsg falls to about 0.25 V and Mc3 leaves saturation. The accuracy rows hold with 4.9 mV at 3 sigma.
+   * - RV1
+     - The gain margin is 3.0 to 5.4 dB at 1 and 5 mA with the core extracted: above Rz's zero the loop gain stays near 0 dB up to the phase crossover at 8 to 14 MHz.
+     - costs margin, hazard in the CDR's jitter band
+     - Rz follows the load. A triode pfet_01v8 Mt lies across the fixed 4.3 kOhm Rz, and its gate comes from a diode fed by a replica of the pass device less a copy of the bleed, so Mt is off at no load and its conductance grows with the load's gm. Rz is about 4.3 kOhm at 0 mA, 0.71 kOhm at 1 mA and 0.27 kOhm at 5 mA at tt. Cz is removed (note "Gain margin at load").
+     - Rows gain_margin and gain_margin_load_capacitance, signoff run signoff/bohea_rail.toml with the core extracted: 10.8 to 13.9 dB over 0, 1 and 5 mA at every corner, worst 10.78 dB at fast_hot and 0 mA, and 10.99 dB with 20 pF (tt, 1 mA). phase_margin 54.6 degrees worst (sf_cold, 0 mA), 51.6 with 20 pF. psrr 41.90 dB worst. Met.
+   * - RV2
+     - The switched pull-down limit-cycles at about 1.5 MHz after the start-up clamp releases, 80 to 100 mV peak-to-peak.
+     - hazard to the VCO
+     - The comparator and switch are replaced by a pull-down whose current follows the deficit of the cascode current below a threshold of about a third of its rest value, through a mirror and an RC pole near 300 kHz, up to 2.9 uA at tt (notes "Pull-down pole and start-up ringing" and "Pull-down mirror leakage at 125 C"). No hysteresis.
+     - Rows startup_ringing and startup_ringing_precharged (from 10 us after the clamp's release, taken as the time vout comes within 10 mV of ref_f, to 2 ms, and from 10 us after the load step): 0.006 mV worst, at fast_hot. load_step_ringing and load_step_ringing_load_capacitance: under 0.00001 mV. Met. The same startup bench read 135 mV at tt on the switched pull-down.
+   * - RV3
+     - ea_noise held the gate at 1.2 V, above the folding level at 1.6 V and 125 C, so the crossings judged an amplifier whose cascode had left saturation.
+     - the row's meaning at the crossings
+     - ea_noise holds the gate through 1 Ohm at the voltage that ldo_pass needs for 5 mA, found in the same run, and nulls the pair's offset so the gate current is zero, as model_psrr's amplifier block does.
+     - ea_noise, core extracted: 1/f corner 4.8 to 6.3 kHz, gm ratio 0.249 to 0.265. make crossings: see the guide Crossings of the ranges.
+   * - CR1
+     - The auxiliary pair's input chopper is a switched-capacitor resistor that adds Rf/Rsc of the filter's noise power, which a held-phase .noise cannot see.
+     - costs margin
+     - Rsc of at least 3 Rf, chopping near 610 kHz, and the noise estimate adds Rf/Rsc times the filter resistor's contribution.
+     - Open: ldo_chop and the chopped_noise bench come with the chopped mode. The row ea_flicker_corner_chopped is listed in signoff/pending.
+   * - CR2
+     - Cc, Rz or Cz alone cannot reach a 10 dB gain margin without losing phase margin at no load or PSRR.
+     - blocks phase_margin or psrr on every passive route
+     - The zero follows the load (RV1); Cc stays 11 pF and Rz 4.3 kOhm at no load.
+     - As RV1: 10.78 dB worst, phase margin 54.6 degrees worst (51.6 with 20 pF), psrr 41.90 dB worst. Met.
+   * - CR3
+     - With chop high and chop_clk stopped, the unchopped auxiliary pair puts 23 to 60 uV of output noise on vout.
+     - blocks output_noise in that state
+     - A missing-clock detector in ldo_chop returns it to rest.
+     - Open: comes with ldo_chop, with the cases of the clock stopped high, stopped low and absent at start-up.
+   * - CR4
+     - A pull-down with hysteresis shifts vout by about 40 mV and takes PSRR to 16.8 dB; a smooth one multiplies the loop gain by 1 + k while it conducts.
+     - costs margin
+     - No hysteresis. The pull-down's pole near 300 kHz keeps its gain at the phase crossover small: at most 0.05 from 2.7 to 7.9 MHz in a trial on the extracted core with the old Rz.
+     - stability with the pull-down held at half its largest current by a current into the pass gate (rows gain_margin_pulldown_held at 1 and 5 mA, gain_margin_pulldown_held_no_load at tt, slow_cold and sf_cold): 11.3 to 13.3 dB. Met. A current at fold cannot hold the pull-down on, since at DC the loop answers it with the pair's difference current. At 1.98 V and 125 C with no load the cascode conducts in reverse before the pull-down conducts, so there is no held case there. The phase margin with the pull-down held at no load is 43.1 degrees at tt and 49.3 at the cold corners; it is printed, not a row, since the state lasts only while the gate slews.
+   * - CR5
+     - Clocked transients for the chopped mode's accuracy over mismatch take about 37 minutes of CI.
+     - blocks the CI time aim
+     - Each sample's chopped error is the mean of two held-phase operating points; one clocked transient per corner gives ripple, injection shift and mode change.
+     - Open: comes with the chopped mode.
