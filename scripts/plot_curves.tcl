@@ -7,7 +7,8 @@
 #
 # CURVES_FOLDER holds one --out folder of signoff sim per run, named as in
 # curves::runs; a run's files are in RUN/spec/BENCH/FOLDER, where FOLDER is
-# the corner, followed by _iload_VALUE for the runs given --at iload=VALUE.
+# the corner, followed by _iload_VALUE for the runs given --at iload=VALUE
+# (a folder that also names pulldown_hold is another case, and is left out).
 
 package require Tcl 8.6
 source [file join [file dirname [file normalize [info script]]] reading.tcl]
@@ -108,7 +109,13 @@ proc curves::run_folder {curvesFolder name} {
         Fail "run folder '$benchFolder' does not exist; run\
             'make curves' first"
     }
-    set found [glob -nocomplain -types d -directory $benchFolder $pattern]
+    # The held pull-down's case of the same load has a folder of its own.
+    set found {}
+    foreach folder [glob -nocomplain -types d -directory $benchFolder $pattern] {
+        if {![string match *_pulldown_hold_* [file tail $folder]]} {
+            lappend found $folder
+        }
+    }
     if {[llength $found] != 1} {
         Fail "expected one folder '$pattern' in '$benchFolder',\
             found [llength $found]: [lsort $found]"

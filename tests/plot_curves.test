@@ -95,6 +95,15 @@ test caption-4 {two iload folders in one run fail} -body {
     curves::run_folder [file join $scratchFolder curves] stability_0ma
 } -returnCodes error -match glob -result "*expected one folder 'tt_iload_\*'*found 2*"
 
+test caption-6 {the held pull-down's folder of the same load is left out} -body {
+    file delete -force [file join $scratchFolder curves]
+    foreach folder {tt_iload_0.0 tt_iload_0.0_pulldown_hold_1} {
+        run_folder stability_0ma stability $folder "* run at tt, 1.8 V, 27 C" \
+            $extractedCells {}
+    }
+    file tail [curves::run_folder [file join $scratchFolder curves] stability_0ma]
+} -result tt_iload_0.0
+
 test caption-5 {the loop-gain runs share one caption} -body {
     file delete -force [file join $scratchFolder curves]
     foreach {name value} {stability_0ma 0.0 stability_1ma 0.001 stability_5ma 0.005} {

@@ -8,7 +8,7 @@ bohea-rail is a capacitor-less 1.2 V linear regulator on SKY130 for the VCO and 
   ┌────┴─────┐  vbn  ┌────┴──────┐   gate      ┌─────┴──────┐
   │ ldo_bias ├──────►│  ldo_ea   ├────────────►│  ldo_pass  ├──┬── vout ──► load
   │ beta mult│       │ nfet pair │             │ pfet pass  │  │
-  │ start-up ├──────►│ lvt load  │             │ Cc+Rz+Cz   │  │
+  │ start-up ├──────►│ lvt load  │             │ Cc+Rz(load)│  │
   │          │       │ folded out│             │ 100 pF     │  │
   └────┬─────┘  vbn  └─┬───────┬─┘             │ bleed      │  │
        │        ref_f  │       │ fb            └─────┬──────┘  │
@@ -26,8 +26,8 @@ The four leaf cells are xschem schematics in `xschem/`, edited as schematics, wi
 |---|---|
 | ldo_bias | beta multiplier (nfet ratio 8, res_high_po, pfet_01v8_lvt mirror) with a start-up injector; 2.5 uA unit current at tt on vbn |
 | ldo_filter | 2.2 MOhm of res_high_po in eight segments, 60 pF of cap_mim_m3_1 |
-| ldo_ea | input pair, degenerated lvt mirror with a cascode on its diode side, tail of five bias units, folding cascode, standing source and sink copied from one reference branch, pull-down that is off at rest and whose current grows smoothly, through a pole near 300 kHz, as the cascode current falls below about a third of its rest value, to about 2.9 uA at tt; fold and mirror, the two summing nodes, are ports, start-up clamp released by a replica of the pair and by a timer of 130 us to 290 us, pull-up on fb |
-| ldo_pass | pfet_01v8 pass device of 3 mm at L = 0.3 um, 100 pF output MIM, 120 uA bleed, Miller Cc of 11 pF with Rz of 4.3 kOhm and Cz of 3.2 pF across it |
+| ldo_ea | input pair, degenerated lvt mirror with a cascode on its diode side, tail of five bias units, folding cascode, standing source and sink copied from one reference branch, a pull-down that is off at rest and whose current grows smoothly, through a pole near 300 kHz, as the cascode current falls below about a third of its rest value (about 2.9 uA at most at tt), start-up clamp released by a replica of the pair and by a timer of 130 us to 290 us, pull-up on fb; the two summing nodes, fold and mirror, are ports for the chopped mode |
+| ldo_pass | pfet_01v8 pass device of 3 mm at L = 0.3 um, 100 pF output MIM, 120 uA bleed, Miller Cc of 11 pF in series with a nulling resistance that follows the load: 4.3 kOhm of res_high_po with a triode pfet across it, whose gate is set by a replica of the pass device less a copy of the bleed (about 4.3 kOhm at no load, 0.71 kOhm at 1 mA, 0.27 kOhm at 5 mA at tt) |
 
 ## Results
 
@@ -36,20 +36,25 @@ All figures come from one `signoff run signoff/bohea_rail.toml` with ldo_ea and 
 | row | limit | worst, extracted core | where | status |
 |---|---|---|---|---|
 | integrated output noise, 100 Hz to 100 kHz, 5 mA | at most 30 uVrms (15 stretch) | 14.6 uVrms | fast_hot | met, stretch met |
-| PSRR at 10 kHz, 5 mA | at least 40 dB (46 stretch) | 41.90 dB | slow_cold | met (44.0 dB at tt), stretch missed |
-| phase margin at 0, 1, 5 mA | at least 45 deg | 52.3 deg | sf_cold, 0 mA | met |
-| phase margin with 20 pF at vout | at least 45 deg | 49.6 deg | sf_cold, 0 mA | met |
-| load step 0.5 to 5 mA, 1 us edges | at most 120 mV | 50.6 mV | slow_cold | met |
-| load step with 20 pF at vout | at most 120 mV | 50.8 mV | slow_cold | met |
+| PSRR at 10 kHz, 5 mA | at least 40 dB (46 stretch) | 41.90 dB | slow_cold | met (44.1 dB at tt), stretch missed |
+| phase margin at 0, 1, 5 mA | at least 45 deg | 54.6 deg | sf_cold, 0 mA | met |
+| phase margin with 20 pF at vout | at least 45 deg | 51.6 deg | sf_cold, 0 mA | met |
+| gain margin at 0, 1, 5 mA, every -180 deg crossing (own row) | at least 6 dB | 10.8 dB | fast_hot, 0 mA | met |
+| gain margin with 20 pF at vout (own row) | at least 6 dB | 11.0 dB | tt, 1 mA | met |
+| gain margin with the pull-down held at half its current (own rows) | at least 6 dB | 11.3 dB | tt, 0 mA | met |
+| load step 0.5 to 5 mA, 1 us edges | at most 120 mV | 55.7 mV | slow_cold | met |
+| load step with 20 pF at vout | at most 120 mV | 55.9 mV | slow_cold | met |
+| ringing from 10 us after each load edge, 1 us windows (own rows, also with 20 pF) | at most 2 mV | 0.000008 mV | tt | met |
 | output error at 0 mA, 3 sigma | within 15 mV | 4.9 mV | sf_cold | met |
 | output error at 5 mA, 3 sigma | within 15 mV | -5.1 mV | fs_hot | met |
-| quiescent current, 1.8 V, no load | at most 150 uA | 146.1 uA | tt | met |
-| amplifier 1/f corner | at most 10 kHz | 7.6 kHz | slow_cold | met |
-| amplifier load gm over pair gm, noise-weighted | under 0.333 | 0.277 | slow_cold | met |
+| quiescent current, 1.8 V, no load | at most 150 uA | 146.4 uA | tt | met |
+| amplifier 1/f corner | at most 10 kHz | 6.3 kHz | fast_hot | met |
+| amplifier load gm over pair gm, noise-weighted | under 0.333 | 0.265 | slow_cold | met |
 | bias start-up on a 10 us ramp | at most 20 us | 8.8 us | sf_cold | met |
 | output start-up on a 10 us ramp | at most 2000 us | 742 us | sf_cold | met |
 | start-up overshoot | at most 120 mV | 0.001 mV | fast_hot | met |
-| start-up overshoot with the filter already charged | at most 120 mV | 71.9 mV | sf_cold | met |
+| start-up overshoot with the filter already charged (own row) | at most 120 mV | 75.5 mV | sf_cold | met |
+| ringing from 10 us after the clamp's release, 1 us windows (own rows, also precharged) | at most 2 mV | 0.006 mV | fast_hot | met |
 | regulation at 0 and 5 mA | at most 15 mV | 2.7 mV | fs_hot | met (1.3 mV at tt) |
 | noise integrator against kT/C | within 5 % | -0.006 % | every corner | met |
 | model PSRR less the transistors', 10 kHz, 5 mA | within 2 dB | 0.33 dB | sf_cold | met (model) |
@@ -61,7 +66,7 @@ The drawn cells are signed off alone too, each at tt, slow_cold and fast_hot on 
 
 | configuration | DRC | LVS | row, worst | faults | verdict |
 |---|---|---|---|---|---|
-| signoff/ldo_ea.toml | zero errors | 51 devices, 8 ports match | amplifier 1/f corner 7.64 kHz at slow_cold, at most 10 kHz | layout fault joined_mirror_wells caught by LVS, circuit fault narrow_input_pair caught by the 1/f corner | SIGNOFF PASS |
+| signoff/ldo_ea.toml | zero errors | 51 devices, 8 ports match | amplifier 1/f corner 6.25 kHz at fast_hot, at most 10 kHz | layout fault joined_mirror_wells caught by LVS, circuit fault narrow_input_pair caught by the 1/f corner | SIGNOFF PASS |
 | signoff/ldo_bias.toml | zero errors | 9 devices, 3 ports match | bias start-up 8.65 us at slow_cold, at most 20 us | none | SIGNOFF PASS |
 
 The psrr and accuracy benches also print the ref device's Vds, the folding node less the tail, which must stay above 0.3 V. With the core extracted it is 0.73 V at sf_cold in the psrr run and 675 mV or more over every mismatch sample of the accuracy runs.

@@ -12,7 +12,7 @@ bohea-rail is a capacitor-less 1.2 V linear regulator on SKY130 for the VCO and 
   ┌────┴─────┐  vbn  ┌────┴──────┐   gate      ┌─────┴──────┐
   │ ldo_bias ├──────►│  ldo_ea   ├────────────►│  ldo_pass  ├──┬── vout ──► load
   │ beta mult│       │ nfet pair │             │ pfet pass  │  │
-  │ start-up ├──────►│ lvt load  │             │ Cc+Rz+Cz   │  │
+  │ start-up ├──────►│ lvt load  │             │ Cc+Rz(load)│  │
   │          │       │ folded out│             │ 100 pF     │  │
   └────┬─────┘  vbn  └─┬───────┬─┘             │ bleed      │  │
        │        ref_f  │       │ fb            └─────┬──────┘  │
@@ -27,7 +27,7 @@ bohea-rail is a capacitor-less 1.2 V linear regulator on SKY130 for the VCO and 
 | ldo_bias | beta multiplier with a start-up injector; 2.5 uA units on vbn |
 | ldo_filter | 2.2 MOhm of res_high_po and 60 pF of MIM between vref and the pair |
 | ldo_ea | nfet input pair, degenerated lvt mirror, folded output branch to the pass gate, start-up clamp, pull-up on vsense |
-| ldo_pass | pfet pass device of 3 mm, Miller Cc with Rz and Cz, 100 pF output MIM, 120 uA bleed |
+| ldo_pass | pfet pass device of 3 mm, Miller Cc with a nulling resistance that follows the load, 100 pF output MIM, 120 uA bleed |
 
 ## Pins
 
@@ -68,8 +68,15 @@ Accuracy figures are the 3-sigma bounds of 40 mismatch samples at each corner; t
 @row phase_margin iload=0.001 | phase margin | 1 mA | extracted, run E
 @row phase_margin iload=0.005 | phase margin | 5 mA | extracted, run E
 @row phase_margin_load_capacitance iload=0.0 | phase margin | no load, 20 pF at vout | extracted, run E
+@row gain_margin iload=0.0 | gain margin | no load | extracted, run E
+@row gain_margin iload=0.001 | gain margin | 1 mA | extracted, run E
+@row gain_margin iload=0.005 | gain margin | 5 mA | extracted, run E
+@row gain_margin_load_capacitance iload=0.001 | gain margin | 1 mA, 20 pF at vout | extracted, run E
+@row gain_margin_pulldown_held iload=0.005 | gain margin | 5 mA, pull-down held at half its current | extracted, run E
 @row load_step | load-step excursion | 0.5 to 5 mA and back, 1 us edges | extracted, run E
 @row load_step_load_capacitance | load-step excursion | as above, 20 pF at vout | extracted, run E
+@row load_step_ringing | ringing after a load edge | from 10 us after each edge, 1 us windows | extracted, run E
+@row startup_ringing | ringing after start-up | from 10 us after the clamp's release, 1 us windows | extracted, run E
 @row accuracy_no_load | output less vref | no load, 3 sigma of mismatch | extracted, run E
 @row accuracy_full_load | output less vref | 5 mA, 3 sigma of mismatch | extracted, run E
 @row regulation | output error after start-up | 0 and 5 mA, no mismatch | extracted, run E
@@ -89,7 +96,7 @@ All at tt with the core extracted, from `make curves`, which runs the benches th
 
 - The supply rejection falls from 70 dB at 100 Hz to 44 dB at 10 kHz and is gone above the loop's crossover, near 2 MHz. Near 10 MHz vout carries about 3.5 times the ripple on vin (-11 dB), so keep the supply clean there.
 - Below the filter's pole, about 1.2 kHz, the output noise density is the filter resistor's, about 0.2 uV/sqrt(Hz); above it the density falls to the amplifier's white level, about 25 nV/sqrt(Hz), with its 1/f noise between.
-- The loop gain crosses 0 dB near 2 MHz at every load; the margin is least at no load.
+- The loop gain crosses 0 dB near 1.5 MHz at no load and 2.3 MHz at load. The nulling resistance follows the load, so above the crossover the gain keeps falling and is about 11 dB below 0 dB where the phase passes -180 degrees, at every load; the key gives both margins.
 - At start-up, vout stays at 0 V until the start-up clamp lets go, about 0.2 ms after vin, then follows the filtered reference and settles within 15 mV by 0.61 ms at tt.
 
 | | |
