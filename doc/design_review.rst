@@ -23,12 +23,12 @@ Each result below comes from the sign-off of the schematics alone (``make schema
      - A 400 um^2 input device puts the 1/f corner at 30 to 40 kHz.
      - blocks ea_flicker_corner
      - Input devices of 200/10 (2000 um^2), mirror of 15 um^2 in lvt (25/0.6).
-     - ea_noise: 3.9 to 7.7 kHz, worst at slow_cold, limit 10 kHz. Met at the five corners; the crossings at 1.6 V and 125 C miss in the buffer bench (NR2).
+     - ea_noise, core extracted, gate held where the regulator holds it (RV3): 4.8 to 6.3 kHz, worst at fast_hot, limit 10 kHz. Met at the five corners and at every crossing (8.3 kHz at most).
    * - DR3
      - gm3/gm1 rises to 0.33 to 0.36 at fast_hot.
      - blocks ea_gm_ratio
      - Source degeneration of the mirror, 0.27 at tt.
-     - ea_noise, now with the standing source and sink counted (FR1): 0.248 to 0.275, worst at sf_cold. Met.
+     - ea_noise, core extracted, with the standing source and sink counted (FR1): 0.249 to 0.265, worst at slow_cold. Met.
    * - DR4
      - gm1 is about 122 uS at slow_cold, so PSRR misses the stretch row there.
      - costs margin
@@ -48,7 +48,7 @@ Each result below comes from the sign-off of the schematics alone (``make schema
      - With the filter already charged, the output follows vin to 1.5 to 1.65 V during start-up.
      - blocks startup_overshoot in those cases
      - Start-up clamp released by a replica of the fb half with its gate on ref_f.
-     - With the filter precharged: row startup_overshoot_precharged, 24.4 to 77.5 mV, worst at sf_cold. Met (R2). dr7_vin_dip (make crossings): 66.6 mV at tt, but 352.5 mV at ss_cold_low, 396.4 mV at sf_cold_low and 129.6 mV at ff_passives_high against 120 mV. Missed, listed in signoff/pending (note "Input dip at the cold corners").
+     - With the filter precharged: row startup_overshoot_precharged, 24.4 to 77.5 mV, worst at sf_cold. Met (R2). dr7_vin_dip (make crossings): 69.2 mV at tt, but 359.5 mV at ss_cold_low, 395.6 mV at sf_cold_low and 132.4 mV at ff_passives_high against 120 mV. Missed, listed in signoff/pending (note "Input dip at the cold corners").
    * - DR8
      - A failed operating point with a dead bias passes noise, PSRR and quiescent current.
      - blocks the check itself
@@ -62,8 +62,8 @@ Each result below comes from the sign-off of the schematics alone (``make schema
    * - DR10
      - The amplifier wired as a buffer through fb latches.
      - blocks the ea rows' meaning
-     - ea_noise ties gate to ref and drives fb through 10 kOhm, with the real pass block on gate.
-     - ea_noise prints tail current and offset; the pull-down and cascode are in the bench's amplifier. Met at the five corners.
+     - ea_noise first tied gate to ref. It now holds gate through 1 Ohm at the voltage that the real pass block needs for 5 mA and drives fb through 10 kOhm open loop, so nothing can latch (RV3).
+     - ea_noise prints tail current, the offset that nulls the gate current, and the gate voltage; the pull-down and cascode are in the bench's amplifier. Met at the five corners.
    * - DR11
      - A gate near vin at no load puts the mirror's output device in triode at fast_hot.
      - blocks accuracy_no_load at fast_hot if reached
@@ -123,7 +123,7 @@ Each result below comes from the sign-off of the schematics alone (``make schema
      - The corners test 1.6 V only at -40 C; ss at 27 C missed PSRR.
      - blocks psrr outside CI
      - make crossings adds ss and sf at 1.6 V at 27 C and 125 C, and sf and fs with their passives swapped.
-     - make crossings: psrr 42.2 dB or more at every crossing, 43.7 to 44.0 dB at ss and sf at 1.6 V, 27 C and 125 C. Met. ea_noise's buffer bench misses its flicker corner at 1.6 V and 125 C and at -40 C with low passives (up to 24.3 kHz), because it holds the gate at 1.2 V above the folding level; the regulator's own output noise there is 10.8 to 14.5 uVrms. Listed in signoff/pending.
+     - make crossings: psrr 42.2 dB or more at every crossing, 43.7 to 44.0 dB at ss and sf at 1.6 V, 27 C and 125 C. Met. ea_noise now holds the gate where the regulator holds it (RV3) and meets its flicker corner at every crossing, 8.3 kHz at most.
    * - NR3
      - The model's amplifier parameters, taken with the gate at 1.2 V, differ from the loop's at sf_cold.
      - blocks model_psrr
@@ -173,7 +173,7 @@ Each result below comes from the sign-off of the schematics alone (``make schema
      - ea_noise held the gate at 1.2 V, above the folding level at 1.6 V and 125 C, so the crossings judged an amplifier whose cascode had left saturation.
      - the row's meaning at the crossings
      - ea_noise holds the gate through 1 Ohm at the voltage that ldo_pass needs for 5 mA, found in the same run, and nulls the pair's offset so the gate current is zero, as model_psrr's amplifier block does.
-     - ea_noise, core extracted: 1/f corner 4.8 to 6.3 kHz, gm ratio 0.249 to 0.265. make crossings: see the guide Crossings of the ranges.
+     - ea_noise, core extracted: 1/f corner 4.8 to 6.3 kHz, gm ratio 0.249 to 0.265. make crossings, schematic: 3.6 to 8.3 kHz over the thirteen crossings, worst at ff_cold_high, where the earlier bench read up to 24.3 kHz. Met; the crossings item is off signoff/pending.
    * - CR1
      - The auxiliary pair's input chopper is a switched-capacitor resistor that adds Rf/Rsc of the filter's noise power, which a held-phase .noise cannot see.
      - costs margin

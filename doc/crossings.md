@@ -1,6 +1,6 @@
 # Crossings of the ranges
 
-`make crossings` runs each block's shortest bench once at the crossings of the specification's ranges, outside CI, on the schematic netlists of the folded amplifier. The corners are those of `tests/cases/crossings.toml`. In the kit's models sf is the slow pfet with the fast nfet, and fs the reverse. Accuracy here is one nominal sample, without mismatch. Every figure below comes from one `make crossings` run of the schematic.
+`make crossings` runs each block's shortest bench once at the crossings of the specification's ranges, outside CI, on the schematic netlists of the folded amplifier. The corners are those of `tests/cases/crossings.toml`. In the kit's models sf is the slow pfet with the fast nfet, and fs the reverse. Accuracy here is one nominal sample, without mismatch. Every figure below comes from one `make crossings` run of the schematic, except ea_noise at sf_cold_low and ff_hot_low, which were run again alone with the same command line after an edit of the deck had stopped them.
 
 | corner | process | vin | temperature | passives |
 |---|---|---|---|---|
@@ -23,40 +23,40 @@
 | bench | figure | ss_cold_low | fs_cold_low | sf_cold_low | ff_hot_low | ff_cold_high | ss_room_low | sf_room_low |
 |---|---|---|---|---|---|---|---|---|
 | bias_startup | settle_us | 8.0 | 7.9 | 8.3 | 7.5 | 6.7 | 7.6 | 8.0 |
-| ea_noise | flicker_corner_khz | 9.0 | 6.8 | 8.9 | **24.3** | 7.2 | 4.9 | 4.8 |
-| ea_noise | gm_ratio | 0.279 | 0.265 | 0.279 | 0.278 | 0.250 | 0.266 | 0.265 |
-| accuracy | error_0ma_mv | 1.9 | 0.9 | 2.3 | -0.1 | 1.3 | 1.4 | 1.7 |
-| accuracy | error_5ma_mv | 1.6 | 0.6 | 2.1 | -1.9 | 1.1 | 1.1 | 1.4 |
-| accuracy | vds_ref_5ma_mv | 785 | 768 | 742 | 437 | 1070 | 678 | 633 |
-| loadstep | deviation_mv | 37.0 | 35.4 | 39.6 | 49.4 | 35.4 | 43.1 | 45.2 |
-| psrr | psrr_db | 43.9 | 43.8 | 43.8 | 43.3 | 44.3 | 44.0 | 44.0 |
+| ea_noise | flicker_corner_khz | 6.1 | 5.9 | 6.3 | 4.7 | 8.3 | 4.8 | 5.0 |
+| ea_noise | gm_ratio | 0.265 | 0.255 | 0.268 | 0.252 | 0.249 | 0.255 | 0.256 |
+| accuracy | error_0ma_mv | 2.1 | 1.0 | 2.4 | 0.2 | 1.4 | 1.6 | 1.9 |
+| accuracy | error_5ma_mv | 1.8 | 0.8 | 2.2 | -1.5 | 1.2 | 1.3 | 1.6 |
+| accuracy | vds_ref_5ma_mv | 785 | 768 | 742 | 443 | 1069 | 678 | 633 |
+| loadstep | deviation_mv | 43.6 | 41.2 | 44.6 | 50.4 | 36.4 | 50.7 | 51.8 |
+| psrr | psrr_db | 43.8 | 43.8 | 43.8 | 43.3 | 44.3 | 44.0 | 44.0 |
 
 | bench | figure | ss_hot_low | sf_hot_low | ss_passives_low | sf_passives_low | ff_passives_high | fs_passives_high |
 |---|---|---|---|---|---|---|---|
 | bias_startup | settle_us | 7.8 | 8.0 | 7.9 | 8.0 | 6.5 | 6.4 |
-| ea_noise | flicker_corner_khz | **11.8** | **10.6** | **11.1** | **10.4** | 3.7 | 3.2 |
-| ea_noise | gm_ratio | 0.276 | 0.271 | 0.283 | 0.284 | 0.246 | 0.244 |
-| accuracy | error_0ma_mv | 1.0 | 1.3 | 1.9 | 2.3 | 0.4 | -0.3 |
-| accuracy | error_5ma_mv | 0.3 | 0.7 | 1.6 | 2.1 | -1.9 | -3.5 |
-| accuracy | vds_ref_5ma_mv | 519 | 472 | 790 | 747 | 775 | 806 |
-| loadstep | deviation_mv | 49.9 | 51.6 | 31.0 | 33.2 | 54.9 | 54.7 |
-| psrr | psrr_db | 43.7 | 43.7 | 45.9 | 45.9 | 42.2 | 42.4 |
+| ea_noise | flicker_corner_khz | 3.9 | 4.0 | 7.6 | 7.8 | 4.6 | 3.6 |
+| ea_noise | gm_ratio | 0.253 | 0.252 | 0.268 | 0.271 | 0.246 | 0.244 |
+| accuracy | error_0ma_mv | 1.3 | 1.5 | 2.0 | 2.4 | 0.7 | 0.1 |
+| accuracy | error_5ma_mv | 0.6 | 1.0 | 1.8 | 2.2 | -1.5 | -3.0 |
+| accuracy | vds_ref_5ma_mv | 519 | 472 | 790 | 747 | 782 | 824 |
+| loadstep | deviation_mv | 54.7 | 56.7 | 32.7 | 33.8 | 56.3 | 56.1 |
+| psrr | psrr_db | 43.7 | 43.7 | 45.9 | 45.8 | 42.2 | 42.4 |
 
 Figures in bold miss the specification's limit.
 
 ## Misses
 
-The supply rejection holds at every crossing, 42.2 dB or more, including ss and sf at 1.6 V and 27 C and 125 C, and the ref device keeps 437 mV or more of Vds. The ea_noise buffer bench misses its 10 kHz flicker corner at 1.6 V and 125 C (24.3 kHz at ff) and at -40 C with low passives (11.1 kHz at ss). That bench ties gate to ref at 1.2 V, which at 1.6 V and 125 C lies above the folding level, so the cascode leaves saturation. In the regulator at 5 mA the gate sits near 0.77 V there, and the noise bench of the whole regulator gives 10.8 to 14.5 uVrms at these crossings, against 30 uVrms. The misses are listed in `signoff/pending` under the key crossings.
+The supply rejection holds at every crossing, 42.2 dB or more, including ss and sf at 1.6 V and 27 C and 125 C, and the ref device keeps 443 mV or more of Vds. The ea_noise bench holds the amplifier's gate where the regulator holds it at 5 mA (0.38 V at sf_cold_low to 1.19 V at fs_passives_high), so its cascode stays saturated at 1.6 V and 125 C too, and the flicker corner is 8.3 kHz at most (ff_cold_high), against 10 kHz. An earlier ea_noise bench held the gate at 1.2 V, above the folding level at 1.6 V and 125 C, and read up to 24.3 kHz there (Design review of the drawn core, finding RV3). No crossing misses a limit.
 
 ## Design-review cases
 
 | case | tt | ss_cold_low | sf_cold_low | ff_passives_high | holds when |
 |---|---|---|---|---|---|
-| dr1_dr5_headroom, fb device Vds | 596 mV | 274 mV | 187 mV | 910 mV | at least 180 mV |
-| dr1_dr5_headroom, ref device Vds | 829 mV | 785 mV | 742 mV | 775 mV | at least 300 mV |
+| dr1_dr5_headroom, fb device Vds | 596 mV | 273 mV | 186 mV | 908 mV | at least 180 mV |
+| dr1_dr5_headroom, ref device Vds | 829 mV | 785 mV | 742 mV | 782 mV | at least 300 mV |
 | dr1_dr5_headroom, gate | 770 mV | 421 mV | 385 mV | 1160 mV | at least 300 mV |
-| dr7_precharged_filter, overshoot | 62.5 mV | 78.9 mV | 96.2 mV | 29.7 mV | at most 120 mV |
-| dr7_vin_dip, overshoot | 66.6 mV | **352.5 mV** | **396.4 mV** | **129.6 mV** | at most 120 mV |
+| dr7_precharged_filter, overshoot | 39.1 mV | 68.0 mV | 83.2 mV | 29.9 mV | at most 120 mV |
+| dr7_vin_dip, overshoot | 69.2 mV | **359.5 mV** | **395.6 mV** | **132.4 mV** | at most 120 mV |
 | dr8_bias_off | voided | voided | voided | voided | the run is voided |
 | dr9_vsense_open, vout at 1 ms | 0.0004 mV | 0.0003 mV | 0.0003 mV | 0.022 mV | under 100 mV |
 
