@@ -85,7 +85,7 @@ Accuracy figures are the 3-sigma bounds of 40 mismatch samples at each corner; t
 @row startup_overshoot | start-up overshoot | 10 us vin ramp, vref ramping | extracted, run E
 @row startup_overshoot_precharged | start-up overshoot | vref up before vin | extracted, run E
 @row bias_startup | bias start-up time | 10 us vin ramp | extracted, run E
-@row ea_flicker_corner | amplifier 1/f corner | amplifier as a buffer | extracted, run E
+@row ea_flicker_corner | amplifier 1/f corner | amplifier alone, gate held at its 5 mA level | extracted, run E
 @row ea_gm_ratio | amplifier load gm over pair gm | noise-weighted | extracted, run E
 
 The long sweeps on the model (PSRR and noise from 10 Hz to 10 MHz, vin ripple in the time domain, load-step trains) are in the guide Model sweeps, with their own runs.

@@ -10,4 +10,4 @@ With no deficit, Mdp's gate sits at vin, so Mdo has no gate drive, but at 125 C 
 
 ## Fix
 
-Mdp and Mdo are standard-threshold pfet_01v8. At rest Mpull now carries 2.4 nA at fs_hot and 2.0 nA at fast_hot in the same operating points, and the 1/f corner on the extracted core is 4.6 kHz at fast_hot and 4.0 kHz at fs_hot. Mdo is 8/1 against Mdp's 1/1, since the narrow diode carries more current per um than the copy.
+Mdp and Mdo are standard-threshold pfet_01v8. At rest Mpull now carries 2.4 nA at fs_hot and 2.0 nA at fast_hot in the same operating points, and the 1/f corner on the extracted core was 4.6 kHz at fast_hot and 4.0 kHz at fs_hot in the ea_noise bench of that time, which held the gate at 1.2 V. With the gate held at its 5 mA level (Design review of the architecture, finding RV3) it is 6.3 kHz and 4.8 kHz in `signoff run signoff/bohea_rail.toml`. Mdo is 8/1 against Mdp's 1/1, since the narrow diode carries more current per um than the copy.
