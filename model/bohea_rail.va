@@ -52,7 +52,10 @@ module bohea_rail(vin, vss, vref, vout, vsense);
     // Compensation, output and bleed
     parameter real compensation_capacitance = 11e-12 from (0:inf);
     parameter real zero_resistance = 4e3 from (0:inf);
-    parameter real zero_capacitance = 3e-12 from [0:inf);
+    parameter real zero_load_conductance = 0 from [0:inf);
+    parameter real zero_reference_current = 5e-3 from (0:inf);
+    parameter real zero_exponent = 0.5 from (0:inf);
+    parameter real zero_capacitance = 0.1e-12 from [0:inf);
     parameter real load_capacitance = 100e-12 from [0:inf);
     parameter real bleed_current = 1e-4 from [0:inf);
     parameter real bleed_knee = 0.1 from (0:inf);
@@ -66,8 +69,15 @@ module bohea_rail(vin, vss, vref, vout, vsense);
     // the ceiling hold within a few millivolts of the tail current.
     parameter real clamp_conductance = 1e-3 from (0:inf);
 
+    // Load current floor
+    // The load current is kept above zero by a smooth floor of this width,
+    // so that its power stays defined; at no load it adds under 1 % to the
+    // zero's conductance.
+    parameter real load_current_width = 1e-9 from (0:inf);
+
     real vsg, vsd, thermal, forward, reverse, drain;
     real drive, amplifier, clamp_width, under_floor, over_ceiling;
+    real bleed, load, load_floored, zero_conductance;
 
     analog function real softplus;
         input u;
@@ -127,16 +137,33 @@ module bohea_rail(vin, vss, vref, vout, vsense);
         I(gate, vout) <+ ddt(pass_gate_drain_capacitance * V(gate, vout));
         I(vin, vout) <+ ddt(pass_drain_capacitance * V(vin, vout));
 
-        // Compensation: Cc, then Rz with Cz across it
+        // Bleed
+        bleed = (bleed_current + bleed_supply_conductance * (V(vin, vss) - supply_rest))
+            * tanh(V(vout, vss) / bleed_knee);
+
+        // Load current, floored smoothly above zero
+        // (I + sqrt(I^2 + w^2)) / 2, in the form that does not cancel below zero.
+        load = drain - bleed;
+        if (load > 0)
+            load_floored = 0.5 * (load + sqrt(load * load + load_current_width * load_current_width));
+        else
+            load_floored = 0.5 * load_current_width * load_current_width
+                / (sqrt(load * load + load_current_width * load_current_width) - load);
+
+        // Zero's conductance against load
+        // Rz with the triode device across it: 1 / Rz = 1 / R_0 + G_ref (I / I_ref)^a.
+        zero_conductance = 1 / zero_resistance
+            + zero_load_conductance * pow(load_floored / zero_reference_current, zero_exponent);
+
+        // Compensation: Cc, then Rz with the capacitance across it
         I(gate, zero) <+ ddt(compensation_capacitance * V(gate, zero));
-        I(zero, vout) <+ V(zero, vout) / zero_resistance;
-        I(zero, vout) <+ white_noise(4 * `P_K * $temperature / zero_resistance, "zero_resistor");
+        I(zero, vout) <+ V(zero, vout) * zero_conductance;
+        I(zero, vout) <+ white_noise(4 * `P_K * $temperature * zero_conductance, "zero_resistor");
         I(zero, vout) <+ ddt(zero_capacitance * V(zero, vout));
 
         // Output capacitance and bleed
         I(vout, vss) <+ ddt(load_capacitance * V(vout, vss));
-        I(vout, vss) <+ (bleed_current + bleed_supply_conductance * (V(vin, vss) - supply_rest))
-            * tanh(V(vout, vss) / bleed_knee);
+        I(vout, vss) <+ bleed;
 
         // Quiescent current
         I(vin, vss) <+ quiescent_current * tanh(V(vin, vss) / (10 * thermal));
