@@ -96,12 +96,17 @@ set log [run_deck bias_operating_point [file join $benchFolder bias_block.sp] \
 set bias [figures $log {bias_voltage bias_supply_current}]
 set biasVoltage [dict get $bias bias_voltage]
 
-# Pass block at 5 mA
+# Pass block at 5 mA, with the compensation also at 1 mA and no load
 set log [run_deck pass_block [file join $benchFolder pass_block.sp] \
-    [list ".param bias_voltage=$biasVoltage load_current=5m"]]
-set pass [figures $log {bleed_current bleed_low_current gate_full gate_zero
+    [list ".param bias_voltage=$biasVoltage load_current=$model::fullLoad\
+        middle_load_current=$model::middleLoad"]]
+set pass [figures $log {bleed_current bleed_low_current gate_full gate_middle gate_zero
     pass_current_full pass_current_zero pass_transconductance pass_output_conductance
     gate_gate_real_high gate_gate_imag_high zero_ratio_real_high zero_ratio_imag_high
+    gate_gate_real_high_middle gate_gate_imag_high_middle
+    zero_ratio_real_high_middle zero_ratio_imag_high_middle
+    gate_gate_real_high_zero gate_gate_imag_high_zero
+    zero_ratio_real_high_zero zero_ratio_imag_high_zero
     supply_gate_imag_high supply_output_imag_high output_output_real_low
     output_output_imag_high bias_output_real_low bias_bias_imag_low}]
 set gateVoltage [dict get $pass gate_full]
