@@ -8,8 +8,8 @@ package require Tcl 8.6
 source [file join [file dirname [file normalize [info script]]] reading.tcl]
 
 namespace eval model {
-    namespace export read_figures fit_compensation fit_pass fit_noise \
-        parameters model_card
+    namespace export read_figures fit_compensation fit_zero_law zero_conductance \
+        fit_pass fit_noise parameters model_card
 
     # Physical constants
     variable boltzmann 1.380649e-23
@@ -18,6 +18,11 @@ namespace eval model {
     # Frequencies of the block decks' AC runs
     variable lowFrequency 1e4
     variable highFrequency 1e6
+
+    # Load currents of the pass block's compensation runs, full and middle;
+    # the third run is at no load
+    variable fullLoad 5e-3
+    variable middleLoad 1e-3
 
     # Output level of the bleed's knee run
     variable kneeVoltage 0.1
@@ -109,6 +114,88 @@ proc model::fit_compensation {admittance ratio omega} {
     set cg [expr {($yi - $omega * $cc * (1 - $rr)) / $omega}]
     return [dict create compensation_capacitance $cc zero_resistance $rz \
         zero_capacitance $cz gate_capacitance $cg]
+}
+
+# Zero resistance against load
+# Mt, in triode across Rz, conducts more as the load grows, so the zero's
+# conductance is written as
+#   1 / Rz = 1 / R_0 + G_ref (I / I_ref)^a
+# with I the load current. points holds three {current resistance} pairs in
+# any order: one at no load, which gives R_0, and two loaded ones. The larger
+# load is I_ref, and a comes from the ratio of the two loaded conductances
+# over R_0's:
+#   a = ln(G_high / G_low) / ln(I_high / I_low)
+
+proc model::fit_zero_law {points} {
+    if {[llength $points] != 3} {
+        Fail INPUT "the zero resistance needs three points, at no load and two\
+            loads, not [llength $points]"
+    }
+    set loaded {}
+    set noLoad ""
+    foreach point $points {
+        if {[llength $point] != 2} {
+            Fail INPUT "a zero resistance point is not a current and a resistance: '$point'"
+        }
+        lassign $point current resistance
+        if {[catch {
+            set current [::reading::number $current "the load current of point '$point'"]
+            set resistance [::reading::number $resistance "the zero resistance of point '$point'"]
+        } message]} {
+            Fail INPUT $message
+        }
+        if {!($resistance > 0)} {
+            Fail INPUT "the zero resistance at $current A is not positive: $resistance"
+        }
+        if {$current < 0} {
+            Fail INPUT "the load current $current A is negative"
+        }
+        if {$current == 0} {
+            if {$noLoad ne ""} {
+                Fail INPUT "two zero resistance points are at no load"
+            }
+            set noLoad $resistance
+        } else {
+            lappend loaded [list $current $resistance]
+        }
+    }
+    if {$noLoad eq ""} {
+        Fail INPUT "no zero resistance point is at no load"
+    }
+    lassign [lsort -real -index 0 $loaded] low high
+    lassign $low lowCurrent lowResistance
+    lassign $high highCurrent highResistance
+    if {$lowCurrent == $highCurrent} {
+        Fail INPUT "the two loaded points are both at $lowCurrent A"
+    }
+    set base [expr {1.0 / $noLoad}]
+    set lowConductance [expr {1.0 / $lowResistance - $base}]
+    set highConductance [expr {1.0 / $highResistance - $base}]
+    foreach {current conductance resistance} [list $lowCurrent $lowConductance $lowResistance \
+            $highCurrent $highConductance $highResistance] {
+        if {!($conductance > 0)} {
+            Fail FIT "the zero resistance at $current A, $resistance Ohm, is not below\
+                the no-load one, $noLoad Ohm"
+        }
+    }
+    if {!($highConductance > $lowConductance)} {
+        Fail FIT "the zero's conductance does not grow from $lowCurrent A to\
+            $highCurrent A ($lowResistance Ohm, then $highResistance Ohm)"
+    }
+    set exponent [expr {log($highConductance / $lowConductance)
+        / log(double($highCurrent) / $lowCurrent)}]
+    return [dict create zero_resistance $noLoad zero_load_conductance $highConductance \
+        zero_reference_current [expr {double($highCurrent)}] zero_exponent $exponent]
+}
+
+# Zero's conductance of a law at a load current of zero or more
+proc model::zero_conductance {law current} {
+    dict with law {}
+    if {$current < 0} {
+        Fail INPUT "the load current $current A is negative"
+    }
+    return [expr {1.0 / $zero_resistance
+        + $zero_load_conductance * (double($current) / $zero_reference_current) ** $zero_exponent}]
 }
 
 # Admittance of Cc in series with Rz parallel Cz
@@ -376,6 +463,8 @@ proc model::parameters {corner blocks} {
     variable lowFrequency
     variable highFrequency
     variable kneeVoltage
+    variable fullLoad
+    variable middleLoad
 
     foreach key {supply reference temperature} {
         if {![dict exists $corner $key]} {
@@ -453,17 +542,35 @@ proc model::parameters {corner blocks} {
         vsg [expr {$supply - [dict get $pass gate_zero]}] vsd $vsd]
     set p [dict merge $p [fit_pass $full $light $thermal]]
 
-    # Compensation and the pass device's capacitances
-    set network [fit_compensation \
-        [list [dict get $pass gate_gate_real_high] [dict get $pass gate_gate_imag_high]] \
-        [list [dict get $pass zero_ratio_real_high] [dict get $pass zero_ratio_imag_high]] \
-        $high]
+    # Compensation at full load, at the middle load and at no load
+    # Cc comes from the full-load run and the capacitance across Rz from the
+    # no-load run, the one load where Rz is large enough for it to count.
+    set networks [dict create]
+    foreach {load suffix} {full "" middle _middle zero _zero} {
+        set names [list gate_gate_real_high$suffix gate_gate_imag_high$suffix \
+            zero_ratio_real_high$suffix zero_ratio_imag_high$suffix]
+        foreach name $names {
+            if {![dict exists $pass $name]} {
+                Fail INPUT "the pass block has no figure '$name'"
+            }
+        }
+        lassign $names gateReal gateImaginary ratioReal ratioImaginary
+        dict set networks $load [fit_compensation \
+            [list [dict get $pass $gateReal] [dict get $pass $gateImaginary]] \
+            [list [dict get $pass $ratioReal] [dict get $pass $ratioImaginary]] \
+            $high]
+    }
+    set network [dict get $networks full]
     set cc [dict get $network compensation_capacitance]
     set rz [dict get $network zero_resistance]
     set cz [dict get $network zero_capacitance]
+    set law [fit_zero_law [list \
+        [list 0 [dict get $networks zero zero_resistance]] \
+        [list $middleLoad [dict get $networks middle zero_resistance]] \
+        [list $fullLoad $rz]]]
     dict set p compensation_capacitance $cc
-    dict set p zero_resistance $rz
-    dict set p zero_capacitance $cz
+    set p [dict merge $p $law]
+    dict set p zero_capacitance [dict get $networks zero zero_capacitance]
     set cgs [expr {[dict get $pass supply_gate_imag_high] / $high}]
     set cgd [expr {[dict get $network gate_capacitance] - $cgs}]
     set cds [expr {[dict get $pass supply_output_imag_high] / $high}]

@@ -125,6 +125,84 @@ test compensation-3 {a ratio with its sign swapped fails} -body {
     model::fit_compensation $admittance [list $rr [expr {-$ri}]] $omega
 } -returnCodes error -match glob -result {*no positive imaginary part*}
 
+# Zero resistance against load
+# Known answers worked by hand from 1 / Rz = 1 / R_0 + G_ref (I / I_ref)^a.
+# Law A: R_0 = 5 kOhm, G_ref = 5 mS at 5 mA, a = 1:
+#   1 mA: 1 / (0.2 mS + 1 mS) = 833.333333 Ohm, 5 mA: 1 / (0.2 mS + 5 mS) = 192.307692 Ohm
+# Law B: R_0 = 4 kOhm, G_ref = 4 mS at 5 mA, a = 0.5:
+#   1 mA: 1 / (0.25 mS + 4 mS sqrt(0.2)) = 1 / 2.0388544 mS = 490.471516 Ohm
+#   5 mA: 1 / 4.25 mS = 235.294118 Ohm
+
+set lawPointsA {{0 5000} {1e-3 833.3333333333} {5e-3 192.3076923077}}
+set lawPointsB {{0 4000} {1e-3 490.4715161752} {5e-3 235.2941176471}}
+
+proc law_figures {law} {
+    list [format %.6g [dict get $law zero_resistance]] \
+        [format %.6g [dict get $law zero_load_conductance]] \
+        [format %.6g [dict get $law zero_reference_current]] \
+        [format %.6f [dict get $law zero_exponent]]
+}
+
+test zero-law-1 {R_0, G_ref and a come back for a linear law} -body {
+    law_figures [model::fit_zero_law $lawPointsA]
+} -result {5000 0.005 0.005 1.000000}
+
+test zero-law-2 {a square-root law} -body {
+    law_figures [model::fit_zero_law $lawPointsB]
+} -result {4000 0.004 0.005 0.500000}
+
+test zero-law-3 {the points in reverse and mixed order give the same law} -body {
+    set forward [law_figures [model::fit_zero_law $lawPointsB]]
+    list [expr {[law_figures [model::fit_zero_law [lreverse $lawPointsB]]] eq $forward}] \
+        [expr {[law_figures [model::fit_zero_law [lrotate $lawPointsB]]] eq $forward}]
+} -setup {
+    proc lrotate {items} {
+        return [concat [lrange $items 1 end] [lrange $items 0 0]]
+    }
+} -cleanup {
+    rename lrotate {}
+} -result {1 1}
+
+test zero-law-4 {the law meets its three points and one between them} -body {
+    set law [model::fit_zero_law $lawPointsB]
+    set errors {}
+    foreach point $lawPointsB {
+        lassign $point current resistance
+        lappend errors [expr {[relative [expr {1.0 / [model::zero_conductance $law $current]}] \
+            $resistance] < 1e-9}]
+    }
+    # 2.5 mA: 1 / (0.25 mS + 4 mS sqrt(0.5)) = 1 / 3.0784 mS = 324.84 Ohm
+    lappend errors [format %.2f [expr {1.0 / [model::zero_conductance $law 2.5e-3]}]]
+} -result {1 1 1 324.84}
+
+test zero-law-5 {the loaded resistances swapped between 1 and 5 mA fail} -body {
+    model::fit_zero_law {{0 4000} {1e-3 235.2941176471} {5e-3 490.4715161752}}
+} -returnCodes error -match glob -result {*conductance does not grow*}
+
+test zero-law-6 {a loaded resistance above the no-load one fails} -body {
+    model::fit_zero_law {{0 400} {1e-3 490.4715161752} {5e-3 235.2941176471}}
+} -returnCodes error -match glob -result {*is not below the no-load one*}
+
+test zero-law-7 {two points fail} -body {
+    model::fit_zero_law {{0 4000} {5e-3 235.2941176471}}
+} -returnCodes error -match glob -result {*needs three points*}
+
+test zero-law-8 {no point at no load fails} -body {
+    model::fit_zero_law {{1e-4 4000} {1e-3 490.4715161752} {5e-3 235.2941176471}}
+} -returnCodes error -match glob -result {no zero resistance point is at no load}
+
+test zero-law-9 {a garbled resistance fails} -body {
+    model::fit_zero_law {{0 4000} {1e-3 490.47.15} {5e-3 235.2941176471}}
+} -returnCodes error -match glob -result {*is not a finite number: '490.47.15'}
+
+test zero-law-10 {a resistance printed as nan fails} -body {
+    model::fit_zero_law {{0 4000} {1e-3 nan} {5e-3 235.2941176471}}
+} -returnCodes error -match glob -result {*is not a finite number: 'nan'}
+
+test zero-law-11 {two loaded points at one current fail} -body {
+    model::fit_zero_law {{0 4000} {5e-3 490.4715161752} {5e-3 235.2941176471}}
+} -returnCodes error -match glob -result {*both at 0.005 A}
+
 # Pass device
 
 test pass-1 {EKV parameters come back from Id, gm, gds and the no-load current} -body {
@@ -214,7 +292,11 @@ test noise-4 {a negative density fails} -body {
 
 proc block_figures {} {
     set omega [expr {2 * acos(-1) * 1e6}]
-    lassign [reference_network 11e-12 4300 3.2e-12 5e-12 $omega] admittance ratio
+    # Compensation at 5 mA, 1 mA and no load, Rz on law A
+    lassign [reference_network 11e-12 192.3076923077 0.25e-12 5e-12 $omega] admittance ratio
+    lassign [reference_network 11e-12 833.3333333333 0.28e-12 4.5e-12 $omega] \
+        admittanceMiddle ratioMiddle
+    lassign [reference_network 11e-12 5000 0.08e-12 3.6e-12 $omega] admittanceZero ratioZero
     set thermal [expr {1.380649e-23 * 300.15 / 1.602176634e-19}]
     set full [reference_point 4.8e-3 0.98 2.0 0.33 1.0 0.6 $thermal]
     set pass [dict create bleed_current 1.2e-4 bleed_low_current 9.8e-5 \
@@ -223,11 +305,19 @@ proc block_figures {} {
         pass_transconductance [dict get $full gm] pass_output_conductance [dict get $full gds] \
         gate_gate_real_high [lindex $admittance 0] gate_gate_imag_high [lindex $admittance 1] \
         zero_ratio_real_high [lindex $ratio 0] zero_ratio_imag_high [lindex $ratio 1] \
+        gate_gate_real_high_middle [lindex $admittanceMiddle 0] \
+        gate_gate_imag_high_middle [lindex $admittanceMiddle 1] \
+        zero_ratio_real_high_middle [lindex $ratioMiddle 0] \
+        zero_ratio_imag_high_middle [lindex $ratioMiddle 1] \
+        gate_gate_real_high_zero [lindex $admittanceZero 0] \
+        gate_gate_imag_high_zero [lindex $admittanceZero 1] \
+        zero_ratio_real_high_zero [lindex $ratioZero 0] \
+        zero_ratio_imag_high_zero [lindex $ratioZero 1] \
         supply_gate_imag_high [expr {$omega * 4.8e-12}] \
         supply_output_imag_high [expr {$omega * -0.15e-12}] \
         output_output_real_low 1.44e-3 \
         output_output_imag_high [expr {$omega * 100e-12 + $omega * 0.2e-12 - $omega * 0.15e-12
-            + [lindex [model::compensation_admittance 11e-12 4300 3.2e-12 $omega] 1]}] \
+            + [lindex [model::compensation_admittance 11e-12 192.3076923077 0.25e-12 $omega] 1]}] \
         bias_output_real_low -2.66e-3 bias_bias_imag_low 2.7e-7]
     set amplifier [dict create feedback_offset 8.1e-4 supply_current 2.07e-5 \
         transconductance 1.28e-4 output_conductance 1.29e-7 output_capacitance 5.9e-14 \
@@ -269,6 +359,33 @@ test parameters-3 {offset, bleed and its supply conductance keep their signs} -b
         [format %.4g [dict get $p bleed_supply_conductance]] \
         [format %.4g [dict get $p bleed_knee]]
 } -result {0.00081 0.00012 1.33e-05 0.0872}
+
+test parameters-7 {the zero's law from the three compensation runs} -body {
+    set p [model::parameters $cornerTypical [block_figures]]
+    list [format %.6g [dict get $p zero_resistance]] \
+        [format %.6g [dict get $p zero_load_conductance]] \
+        [format %.6g [dict get $p zero_reference_current]] \
+        [format %.6f [dict get $p zero_exponent]] \
+        [format %.4g [dict get $p compensation_capacitance]] \
+        [format %.4g [dict get $p zero_capacitance]]
+} -result {5000 0.005 0.005 1.000000 1.1e-11 8e-14}
+
+test parameters-8 {a missing figure of the middle load's run fails} -body {
+    set blocks [block_figures]
+    dict unset blocks pass zero_ratio_imag_high_middle
+    model::parameters $cornerTypical $blocks
+} -returnCodes error -match glob -result {the pass block has no figure 'zero_ratio_imag_high_middle'}
+
+test parameters-9 {the middle and no-load runs swapped fail} -body {
+    set blocks [block_figures]
+    foreach name {gate_gate_real_high gate_gate_imag_high zero_ratio_real_high
+            zero_ratio_imag_high} {
+        set middle [dict get $blocks pass ${name}_middle]
+        dict set blocks pass ${name}_middle [dict get $blocks pass ${name}_zero]
+        dict set blocks pass ${name}_zero $middle
+    }
+    model::parameters $cornerTypical $blocks
+} -returnCodes error -match glob -result {*is not below the no-load one*}
 
 test parameters-4 {a missing block fails} -body {
     model::parameters $cornerTypical [dict remove [block_figures] filter]
