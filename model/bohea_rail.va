@@ -71,9 +71,10 @@ module bohea_rail(vin, vss, vref, vout, vsense);
 
     // Load current floor
     // The load current is kept above zero by a smooth floor of this width,
-    // so that its power stays defined; at no load it adds under 1 % to the
-    // zero's conductance.
-    parameter real load_current_width = 1e-9 from (0:inf);
+    // so that its power stays defined. At no load the floor is w / 2, which
+    // adds 0.11 % to the zero's conductance with an exponent of 0.4 and less
+    // with a larger one.
+    parameter real load_current_width = 1e-12 from (0:inf);
 
     real vsg, vsd, thermal, forward, reverse, drain;
     real drive, amplifier, clamp_width, under_floor, over_ceiling;
