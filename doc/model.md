@@ -14,37 +14,39 @@ Its parameters are never typed in. The command bench model_psrr simulates the fo
 | gate range | soft clamps at a floor above vss and a ceiling that keeps its drop below vin | gate_floor, gate_ceiling |
 | amplifier noise | gm^2 (S_w + K / f^a) as a current on the gate node, so that the input-referred density is S_w + K / f^a | white_density, flicker_coefficient, flicker_exponent |
 | pass device | EKV drain current with bulk at the source: Is (F(u_f) - F(u_r)) (1 + lambda Vsd), F(u) = ln^2(1 + e^u), u_f = (Vsg - Vt) / (2 n Ut), u_r = u_f - Vsd / (2 Ut); Cgs, Cgd and a source-to-drain capacitance | pass_specific_current, pass_threshold, pass_slope, pass_modulation, pass_gate_source_capacitance, pass_gate_drain_capacitance, pass_drain_capacitance |
-| compensation | Cc from gate to an inner node, then Rz with Cz across it to vout, with the thermal noise of Rz | compensation_capacitance, zero_resistance, zero_capacitance |
+| compensation | Cc from gate to an inner node, then Rz with C_z across it to vout, with the thermal noise 4kT/Rz; Rz follows the load as 1/Rz = 1/R_0 + G_ref (I / I_ref)^a, with I the pass device's drain current less the bleed, floored smoothly above zero as (I + sqrt(I^2 + w^2)) / 2 | compensation_capacitance, zero_resistance (R_0), zero_load_conductance (G_ref), zero_reference_current (I_ref), zero_exponent (a), zero_capacitance (C_z), load_current_width (w, 1 nA, fixed) |
 | output | Cout, and the bleed I_b tanh(vout / V_knee) plus its share of vin through vbn | load_capacitance, bleed_current, bleed_knee, bleed_supply_conductance |
 | supply | the bias's and amplifier's current from vin | quiescent_current |
 
 ## Block runs
 
-Each block is biased where the regulator holds it at 5 mA of load (5.1 mA through the pass device with the bleed), as finding NR3 of the design review asks. The decks are in `benches/model/`, and `scripts/model_parameters.tcl` turns their figures into parameters.
+Each block is biased where the regulator holds it at 5 mA of load (5.1 mA through the pass device with the bleed), as finding NR3 of the design review asks. The compensation network alone is read at three loads, since its nulling resistance follows the load: the pass block is also run at the gates for 1 mA and for no load. The decks are in `benches/model/`, and `scripts/model_parameters.tcl` turns their figures into parameters.
 
 | deck | block and bias | what it gives |
 |---|---|---|
 | bias_block.sp, first run | ldo_bias at the corner's vin | vbn and the bias current |
-| pass_block.sp | ldo_pass with vbn from the bias run, vout at vref | the gate voltage for 5 mA and for no load; bleed current at vout = vref and at 0.1 V; with the bleed off, Id, gm and gds at 5 mA and Id at the no-load gate, to which the four EKV parameters are matched; admittances at 10 kHz and 1 MHz for Cc, Rz, Cz, the pass capacitances and Cout |
+| pass_block.sp | ldo_pass with vbn from the bias run, vout at vref, bleed on | the gate voltage for 5 mA, for 1 mA and for no load; bleed current at vout = vref and at 0.1 V; with the bleed off, Id, gm and gds at 5 mA and Id at the no-load gate, to which the four EKV parameters are matched; admittances at 10 kHz and 1 MHz for Cc, Rz, C_z, the pass capacitances and Cout at 5 mA; the gate's admittance and the inner node's ratio at 1 MHz at the gates for 1 mA and for no load, for Rz there and C_z at no load |
 | amplifier_block.sp | ldo_ea with vbn from the bias run and its gate held at the pass block's 5 mA gate; fb found where the gate current is zero | Vos, gm, ro, C_out, the gate's current from vin and from vbn, the coupling from vin onto ref, the input-referred noise from 10 Hz to 1 MHz, the slewing currents with fb 0.3 V off, and the gate's floor and ceiling with the gate open |
 | filter_block.sp | ldo_filter at vref | Rf from 10 mV across it, Rf Cf from the pole |
 | bias_block.sp, second run | ldo_bias loaded with the vbn capacitance that the amplifier and pass runs measured | vbn against vin at 10 kHz, which joins the gate's supply current and the bleed's |
 
-The compensation network is found from the gate's admittance y and the inner node's ratio r to the gate at 1 MHz with vout held: Re(y) = w Cc Im(r), and (1 - r)/r = Cz/Cc - j/(w Cc Rz). The EKV slope factor is the one whose curve through the 5 mA point, matched in Id, gm and gds, also meets the no-load current; Vt and n are fitted values, not the device's physical threshold and slope. The noise fit takes the exponent from 0.5 to 1.5 with the least relative error from 10 Hz to 100 kHz. `tests/model_parameters.test` checks each fit on known answers.
+The compensation network is found from the gate's admittance y and the inner node's ratio r to the gate at 1 MHz with vout held: Re(y) = w Cc Im(r), and (1 - r)/r = C_z/Cc - j/(w Cc Rz). At each of the three gates this gives Rz, and the law over load takes R_0 from the no-load run, I_ref and G_ref = 1/Rz - 1/R_0 from the 5 mA run, and a = ln(G_ref / G_1) / ln(I_ref / I_1) from the 1 mA run, so that it meets all three points. Cc comes from the 5 mA run (the three runs agree within 0.1 %). C_z, which is no longer a capacitor but the triode device's own capacitance across Rz (0.07 to 0.13 pF at no load, 0.2 to 0.6 pF at load), comes from the no-load run, the one load where Rz is large enough for it to count. The EKV slope factor is the one whose curve through the 5 mA point, matched in Id, gm and gds, also meets the no-load current; Vt and n are fitted values, not the device's physical threshold and slope. The noise fit takes the exponent from 0.5 to 1.5 with the least relative error from 10 Hz to 100 kHz. `tests/model_parameters.test` checks each fit on known answers.
 
 ## Agreement with the transistors
 
-The row model_psrr holds the model within 2 dB of the transistors at 10 kHz and 5 mA at every corner, and the own row model_psrr_level holds the model's PSRR to the psrr row's 40 dB. Figures from run E, `signoff run signoff/bohea_rail.toml` (model, with its block runs on ldo_ea and ldo_bias extracted and ldo_filter and ldo_pass as schematics):
+The row model_psrr holds the model within 2 dB of the transistors at 10 kHz and 5 mA at every corner, and the own row model_psrr_level holds the model's PSRR to the psrr row's 40 dB. Figures from `signoff sim signoff/bohea_rail.toml model_psrr --corner CORNER -j 2 --out DIR`, one run a corner (model, with its block runs on ldo_ea and ldo_bias extracted and ldo_filter and ldo_pass as schematics). The Rz column gives the zero resistance that those block runs read at no load, 1 mA and 5 mA, which the law meets exactly; a and G_ref are the law's exponent and conductance at 5 mA.
 
-| corner | model PSRR (dB) | transistors (dB) | error_db | gm (uS) | ro (MOhm) | Cc (pF) | Rz (kOhm) | Cout (pF) | bleed (uA) | gate at 5 mA (V) | slewing up / down (uA) |
-|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 44.17 | 44.07 | 0.10 | 128.2 | 7.75 | 11.00 | 4.29 | 101.9 | 120.4 | 0.775 | 9.4 / 7.5 |
-| slow_cold | 42.10 | 41.92 | 0.18 | 108.5 | 7.80 | 12.29 | 4.68 | 114.3 | 87.5 | 0.427 | 5.5 / 5.1 |
-| fast_hot | 45.84 | 45.81 | 0.03 | 144.3 | 2.96 | 9.76 | 3.93 | 90.2 | 172.9 | 1.164 | 14.5 / 22.4 |
-| sf_cold | 42.40 | 42.07 | 0.32 | 108.5 | 7.72 | 12.29 | 4.76 | 114.2 | 85.4 | 0.390 | 4.9 / 5.1 |
-| fs_hot | 45.80 | 45.70 | 0.10 | 145.1 | 2.04 | 9.76 | 3.87 | 90.3 | 177.6 | 1.196 | 14.4 / 23.8 |
+| corner | model PSRR (dB) | transistors (dB) | error_db | gm (uS) | ro (MOhm) | Cc (pF) | Rz at 0 / 1 / 5 mA (kOhm) | a | G_ref (mS) | Cout (pF) | bleed (uA) | gate at 5 mA (V) | slewing up / down (uA) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 44.15 | 44.05 | 0.10 | 128.2 | 7.72 | 11.00 | 4.293 / 0.718 / 0.273 | 0.673 | 3.426 | 101.9 | 120.4 | 0.775 | 9.4 / 5.5 |
+| slow_cold | 42.08 | 41.90 | 0.18 | 108.5 | 7.77 | 12.29 | 4.678 / 0.684 / 0.337 | 0.492 | 2.753 | 114.3 | 87.5 | 0.427 | 5.5 / 3.7 |
+| fast_hot | 45.80 | 45.80 | 0.01 | 144.4 | 3.12 | 9.76 | 3.932 / 0.787 / 0.284 | 0.725 | 3.264 | 90.1 | 172.9 | 1.164 | 14.5 / 17.3 |
+| sf_cold | 42.35 | 42.03 | 0.33 | 108.1 | 7.51 | 12.29 | 4.755 / 0.691 / 0.390 | 0.399 | 2.352 | 114.3 | 85.4 | 0.390 | 4.8 / 3.7 |
+| fs_hot | 45.72 | 45.71 | 0.01 | 145.2 | 2.32 | 9.76 | 3.870 / 0.797 / 0.290 | 0.724 | 3.192 | 90.2 | 177.6 | 1.196 | 14.3 / 19.7 |
 
-Each corner's card is in `build/signoff/bohea_rail/spec/model_psrr/CORNER/model_parameters.spice`, beside the block decks and logs that made it. Beyond 10 kHz and 5 mA, the guide Model sweeps sets the model beside the transistors at no load (within 1.92 dB, worst at fs_hot) and in output noise (0.65 to 1.01 uVrms below the transistors, which the noise the model leaves out accounts for).
+Each corner's card is in `DIR/spec/model_psrr/CORNER/model_parameters.spice` (in a full `signoff run`, `build/signoff/bohea_rail/spec/model_psrr/CORNER/`), beside the block decks and logs that made it. Beyond 10 kHz and 5 mA, the guide Model sweeps sets the model beside the transistors at no load (within 1.92 dB, worst at fs_hot) and in output noise (0.65 to 1.01 uVrms below the transistors, which the noise the model leaves out accounts for).
+
+Over load, the model's loop is stable at every corner: broken at vsense, it keeps 69 degrees of phase margin or more and 53 dB of gain margin or more at 0, 1 and 5 mA, with and without 20 pF at vout, and a load step from no load to 0.05, 0.5 or 5 mA settles to under 1 uV peak-to-peak within 25 us at tt, slow_cold and sf_cold. The same step from 0.5 mA to 5 mA with 1 us edges as the loadstep bench moves the model's output by 39.8 mV at tt, the transistors' by 48.0 mV (`signoff sim signoff/bohea_rail.toml loadstep --corner tt`). The margins are wider than the transistors' (see What the model leaves out).
 
 The planted fault fourfold_compensation_capacitor places Cc as four units (about 44 pF). The pass block's run reads Cc four times larger (39.0 pF at fs_hot against 9.76 pF), the model's PSRR at 10 kHz falls to 30.6 to 35.0 dB and the transistors' to 30.2 to 34.5 dB, and both psrr and model_psrr_level fail (run E, faults check).
 
@@ -54,4 +56,7 @@ The planted fault fourfold_compensation_capacitor places Cc as four units (about
 - vbn as a node: the bias's supply transfer is taken at 10 kHz and folded into the gate's and the bleed's supply currents, so it is right near 10 kHz and approximate far from it.
 - The noise of the pass device, the bleed and the bias, which the loop suppresses at 5 mA.
 - The pass device's leakage with its gate at vin, and the start-up clamp and its timer: the model starts up through its soft gate ceiling, not as the circuit does.
+- Rz between the three loads. The law meets the block runs at no load, 1 mA and 5 mA, but below about 0.5 mA it reads Rz lower than the circuit, whose replica diode stays nearly off below about 0.1 mA. At tt, pass_block.sp run with middle_load_current at each load gives 3.98, 3.04, 2.06 and 1.14 kOhm at 50, 100, 200 and 500 uA, where the law gives 2.58, 2.09, 1.60 and 1.04 kOhm; at 2.5 mA the circuit gives 0.399 kOhm and the law 0.420 kOhm.
+- The delay of the zero's control: the law follows the pass device's current at once, whereas the circuit's triode device follows it through the replica, the mirror and its own gate capacitance.
+- The amplifier's poles above the gate node. The model's gain matches the transistors' loop within about 1 dB up to 5 MHz at no load, but the transistors lose 13 degrees more phase at 1 MHz and pass -180 degrees near 5 MHz, which the model does not: at tt and no load, the stability bench gives a phase margin of 56.6 degrees and a gain margin of 11.1 dB, the model's loop, broken at vsense where the model draws no current, 73.8 degrees and 56.4 dB, its phase passing -180 degrees only at 88 MHz. Read the model's phase and gain margins as optimistic.
 - pass_drain_capacitance comes out at -0.09 to -0.19 pF: it is the device's source-to-drain transcapacitance as the kit's model gives it, not a physical capacitor, and it is small beside Cout.
