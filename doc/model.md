@@ -14,7 +14,7 @@ Its parameters are never typed in. The command bench model_psrr simulates the fo
 | gate range | soft clamps at a floor above vss and a ceiling that keeps its drop below vin | gate_floor, gate_ceiling |
 | amplifier noise | gm^2 (S_w + K / f^a) as a current on the gate node, so that the input-referred density is S_w + K / f^a | white_density, flicker_coefficient, flicker_exponent |
 | pass device | EKV drain current with bulk at the source: Is (F(u_f) - F(u_r)) (1 + lambda Vsd), F(u) = ln^2(1 + e^u), u_f = (Vsg - Vt) / (2 n Ut), u_r = u_f - Vsd / (2 Ut); Cgs, Cgd and a source-to-drain capacitance | pass_specific_current, pass_threshold, pass_slope, pass_modulation, pass_gate_source_capacitance, pass_gate_drain_capacitance, pass_drain_capacitance |
-| compensation | Cc from gate to an inner node, then Rz with C_z across it to vout, with the thermal noise 4kT/Rz; Rz follows the load as 1/Rz = 1/R_0 + G_ref (I / I_ref)^a, with I the pass device's drain current less the bleed, floored smoothly above zero as (I + sqrt(I^2 + w^2)) / 2 | compensation_capacitance, zero_resistance (R_0), zero_load_conductance (G_ref), zero_reference_current (I_ref), zero_exponent (a), zero_capacitance (C_z), load_current_width (w, 1 nA, fixed) |
+| compensation | Cc from gate to an inner node, then Rz with C_z across it to vout, with the thermal noise 4kT/Rz; Rz follows the load as 1/Rz = 1/R_0 + G_ref (I / I_ref)^a, with I the pass device's drain current less the bleed, floored smoothly above zero as (I + sqrt(I^2 + w^2)) / 2 | compensation_capacitance, zero_resistance (R_0), zero_load_conductance (G_ref), zero_reference_current (I_ref), zero_exponent (a), zero_capacitance (C_z), load_current_width (w, 1 pA, fixed) |
 | output | Cout, and the bleed I_b tanh(vout / V_knee) plus its share of vin through vbn | load_capacitance, bleed_current, bleed_knee, bleed_supply_conductance |
 | supply | the bias's and amplifier's current from vin | quiescent_current |
 
@@ -30,7 +30,7 @@ Each block is biased where the regulator holds it at 5 mA of load (5.1 mA throug
 | filter_block.sp | ldo_filter at vref | Rf from 10 mV across it, Rf Cf from the pole |
 | bias_block.sp, second run | ldo_bias loaded with the vbn capacitance that the amplifier and pass runs measured | vbn against vin at 10 kHz, which joins the gate's supply current and the bleed's |
 
-The compensation network is found from the gate's admittance y and the inner node's ratio r to the gate at 1 MHz with vout held: Re(y) = w Cc Im(r), and (1 - r)/r = C_z/Cc - j/(w Cc Rz). At each of the three gates this gives Rz, and the law over load takes R_0 from the no-load run, I_ref and G_ref = 1/Rz - 1/R_0 from the 5 mA run, and a = ln(G_ref / G_1) / ln(I_ref / I_1) from the 1 mA run, so that it meets all three points. Cc comes from the 5 mA run (the three runs agree within 0.1 %). C_z, which is no longer a capacitor but the triode device's own capacitance across Rz (0.07 to 0.13 pF at no load, 0.2 to 0.6 pF at load), comes from the no-load run, the one load where Rz is large enough for it to count. The EKV slope factor is the one whose curve through the 5 mA point, matched in Id, gm and gds, also meets the no-load current; Vt and n are fitted values, not the device's physical threshold and slope. The noise fit takes the exponent from 0.5 to 1.5 with the least relative error from 10 Hz to 100 kHz. `tests/model_parameters.test` checks each fit on known answers.
+The compensation network is found from the gate's admittance y and the inner node's ratio r to the gate at 1 MHz with vout held: Re(y) = w Cc Im(r), and (1 - r)/r = C_z/Cc - j/(w Cc Rz). At each of the three gates this gives Rz, and the law over load takes R_0 from the no-load run, I_ref and G_ref = 1/Rz - 1/R_0 from the 5 mA run, and a = ln(G_ref / G_1) / ln(I_ref / I_1) from the 1 mA run, so that it meets all three points. Cc comes from the 5 mA run (the three runs agree within 0.11 %). C_z, which is no longer a capacitor but the triode device's own capacitance across Rz (0.07 to 0.13 pF at no load, 0.2 to 0.6 pF at load), comes from the no-load run, the one load where Rz is large enough for it to count. The EKV slope factor is the one whose curve through the 5 mA point, matched in Id, gm and gds, also meets the no-load current; Vt and n are fitted values, not the device's physical threshold and slope. The noise fit takes the exponent from 0.5 to 1.5 with the least relative error from 10 Hz to 100 kHz. `tests/model_parameters.test` checks each fit on known answers.
 
 ## Agreement with the transistors
 
@@ -44,11 +44,11 @@ The row model_psrr holds the model within 2 dB of the transistors at 10 kHz and 
 | sf_cold | 42.35 | 42.03 | 0.33 | 108.1 | 7.51 | 12.29 | 4.755 / 0.691 / 0.390 | 0.399 | 2.352 | 114.3 | 85.4 | 0.390 | 4.8 / 3.7 |
 | fs_hot | 45.72 | 45.71 | 0.01 | 145.2 | 2.32 | 9.76 | 3.870 / 0.797 / 0.290 | 0.724 | 3.192 | 90.2 | 177.6 | 1.196 | 14.3 / 19.7 |
 
-Each corner's card is in `DIR/spec/model_psrr/CORNER/model_parameters.spice` (in a full `signoff run`, `build/signoff/bohea_rail/spec/model_psrr/CORNER/`), beside the block decks and logs that made it. Beyond 10 kHz and 5 mA, the guide Model sweeps sets the model beside the transistors at no load (within 1.92 dB, worst at fs_hot) and in output noise (0.65 to 1.01 uVrms below the transistors, which the noise the model leaves out accounts for).
+Each corner's card is in `DIR/spec/model_psrr/CORNER/model_parameters.spice` (in a full `signoff run`, `build/signoff/bohea_rail/spec/model_psrr/CORNER/`), beside the block decks and logs that made it. Beyond 10 kHz and 5 mA, the guide Model sweeps sets the model beside the transistors at no load (within 1.87 dB, worst at fs_hot) and in output noise (0.70 to 1.03 uVrms below the transistors, which the noise the model leaves out accounts for).
 
 Over load, the model's loop is stable at every corner: broken at vsense, it keeps 69 degrees of phase margin or more and 53 dB of gain margin or more at 0, 1 and 5 mA, with and without 20 pF at vout, and a load step from no load to 0.05, 0.5 or 5 mA settles to under 1 uV peak-to-peak within 25 us at tt, slow_cold and sf_cold. The same step from 0.5 mA to 5 mA with 1 us edges as the loadstep bench moves the model's output by 39.8 mV at tt, the transistors' by 48.0 mV (`signoff sim signoff/bohea_rail.toml loadstep --corner tt`). The margins are wider than the transistors' (see What the model leaves out).
 
-The planted fault fourfold_compensation_capacitor places Cc as four units (about 44 pF). The pass block's run reads Cc four times larger (39.0 pF at fs_hot against 9.76 pF), the model's PSRR at 10 kHz falls to 30.6 to 35.0 dB and the transistors' to 30.2 to 34.5 dB, and both psrr and model_psrr_level fail (run E, faults check).
+The planted fault fourfold_compensation_capacitor places Cc as four units (about 44 pF). The pass block's run reads Cc four times larger (39.0 pF at fs_hot against 9.76 pF), the model's PSRR at 10 kHz falls to 30.6 to 35.0 dB and the transistors' to 30.2 to 34.5 dB, and both psrr and model_psrr_level fail (run E, faults check). With the zero's law over load, the same patch applied to a copy of the project reads Cc as 43.99 pF at tt, and the model gives 32.96 dB against the transistors' 32.53 dB (`signoff sim signoff/bohea_rail.toml model_psrr --corner tt` in that copy), so model_psrr_level still fails.
 
 ## What the model leaves out
 
