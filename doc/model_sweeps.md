@@ -26,11 +26,11 @@ Rejection from vin to vout, small-signal, at 10 kHz and over the sweep from 10 H
 
 | Corner | Model, 5 mA (dB) | Transistors, 5 mA (dB) | Model less transistors (dB) | Within 2 dB | Model, 0 mA (dB) | Transistors, 0 mA (dB) | Model less transistors (dB) | Transistors, 40 dB at 5 mA | Model least, 5 mA (dB) | Model least, 0 mA (dB) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 44.17 | 44.06 | 0.10 | yes | 44.31 | 44.13 | 0.18 | met | 1.8 at 10 MHz | 2.0 at 2.51 MHz |
-| slow_cold | 42.10 | 41.92 | 0.18 | yes | 42.35 | 42.01 | 0.34 | met | 1.4 at 10 MHz | 2.0 at 2 MHz |
-| fast_hot | 45.84 | 45.80 | 0.03 | yes | 45.91 | 44.53 | 1.37 | met | 2.2 at 10 MHz | 2.0 at 3.16 MHz |
-| sf_cold | 42.40 | 42.08 | 0.32 | yes | 42.67 | 42.14 | 0.53 | met | 1.8 at 10 MHz | 2.2 at 2 MHz |
-| fs_hot | 45.80 | 45.70 | 0.10 | yes | 45.84 | 43.91 | 1.92 | met | 2.1 at 10 MHz | 2.0 at 3.16 MHz |
+| tt | 44.15 | 44.05 | 0.10 | yes | 44.29 | 44.11 | 0.18 | met | 0.2 at 10 MHz | 2.2 at 2.51 MHz |
+| slow_cold | 42.08 | 41.90 | 0.18 | yes | 42.32 | 41.99 | 0.33 | met | 0.2 at 10 MHz | 2.2 at 2 MHz |
+| fast_hot | 45.80 | 45.80 | 0.01 | yes | 45.87 | 44.51 | 1.36 | met | 0.2 at 10 MHz | 2.2 at 3.16 MHz |
+| sf_cold | 42.35 | 42.03 | 0.33 | yes | 42.62 | 42.12 | 0.51 | met | 0.4 at 10 MHz | 2.4 at 1.78 MHz |
+| fs_hot | 45.72 | 45.71 | 0.01 | yes | 45.74 | 43.87 | 1.87 | met | 0.2 at 10 MHz | 2.2 at 3.16 MHz |
 
 ![Model supply rejection against frequency at every corner, 5 mA and 0 mA](model_sweeps_rejection.png)
 
@@ -42,11 +42,11 @@ Output noise density of the model at 5 mA from 10 Hz to 10 MHz (50 points a deca
 
 | Corner | Model (uVrms) | Transistors (uVrms) | Model less transistors (uVrms) | Model, 30 uVrms | Transistors, 30 uVrms |
 |---|---|---|---|---|---|
-| tt | 11.34 | 12.30 | -0.96 | met | met |
-| slow_cold | 9.87 | 10.65 | -0.78 | met | met |
-| fast_hot | 13.60 | 14.60 | -1.01 | met | met |
-| sf_cold | 9.87 | 10.64 | -0.78 | met | met |
-| fs_hot | 13.49 | 14.14 | -0.65 | met | met |
+| tt | 11.35 | 12.30 | -0.95 | met | met |
+| slow_cold | 9.88 | 10.66 | -0.77 | met | met |
+| fast_hot | 13.61 | 14.64 | -1.03 | met | met |
+| sf_cold | 9.87 | 10.63 | -0.76 | met | met |
+| fs_hot | 13.52 | 14.22 | -0.70 | met | met |
 
 ![Model output noise density against frequency at every corner](model_sweeps_noise.png)
 
@@ -54,50 +54,50 @@ Output noise density of the model at 5 mA from 10 Hz to 10 MHz (50 points a deca
 
 ## Supply ripple
 
-A sine of 10 mV or 100 mV peak rides on the supply source at 5 mA, in a transient whose step is held to 1/200 of a period. Each run settles for a count of periods (4 at 1 kHz, 10 at 10 kHz, 50 at 100 kHz, 200 at 1 MHz) and is then measured over 4 whole periods. The input ripple is the peak-to-peak at the vin pin, after the source impedance, and the output ripple the peak-to-peak at vout over the same periods. The rejection is their ratio in dB, beside the model's small-signal figure at the same frequency and operating point. Every ripple run settled, its two halves differing by less than 1 %. The transient figure falls more than 1 dB from the small-signal one for slow_cold at 1 MHz and 100 mV (-1.70 dB), sf_cold at 1 kHz and 100 mV (-2.48 dB) and sf_cold at 1 MHz and 100 mV (-1.81 dB). At slow_cold, fast_hot, sf_cold and fs_hot the 100 mV ripple takes vin outside the input range of the corners, 1.6 V to 1.98 V.
+A sine of 10 mV or 100 mV peak rides on the supply source at 5 mA, in a transient whose step is held to 1/200 of a period. Each run settles for a count of periods (4 at 1 kHz, 10 at 10 kHz, 50 at 100 kHz, 200 at 1 MHz) and is then measured over 4 whole periods. The input ripple is the peak-to-peak at the vin pin, after the source impedance, and the output ripple the peak-to-peak at vout over the same periods. The rejection is their ratio in dB, beside the model's small-signal figure at the same frequency and operating point. Every ripple run settled, its two halves differing by less than 1 %. The transient figure falls more than 1 dB from the small-signal one for tt at 1 MHz and 100 mV (-1.69 dB), slow_cold at 1 MHz and 100 mV (-2.49 dB), sf_cold at 1 kHz and 100 mV (-2.49 dB) and sf_cold at 1 MHz and 100 mV (-2.52 dB). At slow_cold, fast_hot, sf_cold and fs_hot the 100 mV ripple takes vin outside the input range of the corners, 1.6 V to 1.98 V.
 
 | Corner | Frequency | Amplitude (mV peak) | vin ripple (mV pp) | vout ripple (uV pp) | Transient (dB) | Small-signal (dB) | Transient less small-signal (dB) | Settled |
 |---|---|---|---|---|---|---|---|---|
-| tt | 1 kHz | 10 | 20.0 | 34.4 | 55.30 | 55.30 | 0.00 | yes |
-| tt | 1 kHz | 100 | 200.0 | 343.7 | 55.30 | 55.30 | 0.00 | yes |
-| tt | 10 kHz | 10 | 20.0 | 123.8 | 44.17 | 44.17 | 0.00 | yes |
-| tt | 10 kHz | 100 | 200.0 | 1238.0 | 44.17 | 44.17 | 0.00 | yes |
-| tt | 100 kHz | 10 | 20.0 | 1127.9 | 24.97 | 24.98 | 0.00 | yes |
-| tt | 100 kHz | 100 | 200.0 | 11306.9 | 24.95 | 24.98 | -0.02 | yes |
-| tt | 1 MHz | 10 | 20.0 | 8531.5 | 7.40 | 7.41 | -0.01 | yes |
-| tt | 1 MHz | 100 | 200.0 | 94126.6 | 6.55 | 7.41 | -0.86 | yes |
-| slow_cold | 1 kHz | 10 | 20.0 | 39.1 | 54.17 | 54.17 | 0.00 | yes |
-| slow_cold | 1 kHz | 100 | 200.0 | 431.3 | 53.33 | 54.17 | -0.85 | yes |
-| slow_cold | 10 kHz | 10 | 20.0 | 157.1 | 42.10 | 42.10 | 0.00 | yes |
-| slow_cold | 10 kHz | 100 | 200.0 | 1572.6 | 42.09 | 42.10 | -0.01 | yes |
-| slow_cold | 100 kHz | 10 | 20.0 | 1478.6 | 22.62 | 22.62 | 0.00 | yes |
-| slow_cold | 100 kHz | 100 | 200.0 | 14897.1 | 22.56 | 22.62 | -0.07 | yes |
-| slow_cold | 1 MHz | 10 | 20.0 | 9919.1 | 6.09 | 6.11 | -0.02 | yes |
-| slow_cold | 1 MHz | 100 | 200.1 | 120350.6 | 4.41 | 6.11 | -1.70 | yes |
-| fast_hot | 1 kHz | 10 | 20.0 | 29.2 | 56.73 | 56.73 | 0.00 | yes |
-| fast_hot | 1 kHz | 100 | 200.0 | 291.5 | 56.73 | 56.73 | 0.00 | yes |
-| fast_hot | 10 kHz | 10 | 20.0 | 102.1 | 45.84 | 45.84 | 0.00 | yes |
-| fast_hot | 10 kHz | 100 | 200.0 | 1021.3 | 45.84 | 45.84 | 0.00 | yes |
-| fast_hot | 100 kHz | 10 | 20.0 | 896.6 | 26.97 | 26.97 | 0.00 | yes |
-| fast_hot | 100 kHz | 100 | 200.0 | 8969.8 | 26.96 | 26.97 | 0.00 | yes |
-| fast_hot | 1 MHz | 10 | 20.0 | 7369.0 | 8.67 | 8.68 | 0.00 | yes |
-| fast_hot | 1 MHz | 100 | 200.0 | 75417.2 | 8.47 | 8.68 | -0.20 | yes |
-| sf_cold | 1 kHz | 10 | 20.0 | 33.3 | 55.57 | 55.57 | 0.00 | yes |
-| sf_cold | 1 kHz | 100 | 200.0 | 442.7 | 53.10 | 55.57 | -2.48 | yes |
-| sf_cold | 10 kHz | 10 | 20.0 | 151.8 | 42.40 | 42.40 | 0.00 | yes |
-| sf_cold | 10 kHz | 100 | 200.0 | 1519.4 | 42.39 | 42.40 | -0.01 | yes |
-| sf_cold | 100 kHz | 10 | 20.0 | 1457.1 | 22.75 | 22.75 | 0.00 | yes |
-| sf_cold | 100 kHz | 100 | 200.0 | 14690.0 | 22.68 | 22.75 | -0.07 | yes |
-| sf_cold | 1 MHz | 10 | 20.0 | 9736.8 | 6.25 | 6.27 | -0.02 | yes |
-| sf_cold | 1 MHz | 100 | 200.1 | 119651.9 | 4.46 | 6.27 | -1.81 | yes |
-| fs_hot | 1 kHz | 10 | 20.0 | 30.1 | 56.45 | 56.45 | 0.00 | yes |
-| fs_hot | 1 kHz | 100 | 200.0 | 301.0 | 56.45 | 56.45 | 0.00 | yes |
-| fs_hot | 10 kHz | 10 | 20.0 | 102.6 | 45.80 | 45.80 | 0.00 | yes |
-| fs_hot | 10 kHz | 100 | 200.0 | 1025.7 | 45.80 | 45.80 | 0.00 | yes |
-| fs_hot | 100 kHz | 10 | 20.0 | 893.0 | 27.00 | 27.00 | 0.00 | yes |
-| fs_hot | 100 kHz | 100 | 200.0 | 8934.1 | 27.00 | 27.00 | 0.00 | yes |
-| fs_hot | 1 MHz | 10 | 20.0 | 7364.9 | 8.68 | 8.68 | 0.00 | yes |
-| fs_hot | 1 MHz | 100 | 200.0 | 75373.3 | 8.48 | 8.68 | -0.20 | yes |
+| tt | 1 kHz | 10 | 20.0 | 34.5 | 55.27 | 55.27 | 0.00 | yes |
+| tt | 1 kHz | 100 | 200.0 | 344.9 | 55.27 | 55.27 | 0.00 | yes |
+| tt | 10 kHz | 10 | 20.0 | 124.0 | 44.15 | 44.15 | 0.00 | yes |
+| tt | 10 kHz | 100 | 200.0 | 1240.4 | 44.15 | 44.15 | 0.00 | yes |
+| tt | 100 kHz | 10 | 20.0 | 1132.3 | 24.94 | 24.94 | 0.00 | yes |
+| tt | 100 kHz | 100 | 200.0 | 11367.1 | 24.91 | 24.94 | -0.03 | yes |
+| tt | 1 MHz | 10 | 20.0 | 9865.3 | 6.14 | 6.16 | -0.02 | yes |
+| tt | 1 MHz | 100 | 200.1 | 119617.9 | 4.47 | 6.16 | -1.69 | yes |
+| slow_cold | 1 kHz | 10 | 20.0 | 39.2 | 54.15 | 54.16 | 0.00 | yes |
+| slow_cold | 1 kHz | 100 | 200.0 | 432.4 | 53.30 | 54.16 | -0.85 | yes |
+| slow_cold | 10 kHz | 10 | 20.0 | 157.4 | 42.08 | 42.08 | 0.00 | yes |
+| slow_cold | 10 kHz | 100 | 200.0 | 1575.9 | 42.07 | 42.08 | -0.01 | yes |
+| slow_cold | 100 kHz | 10 | 20.0 | 1486.8 | 22.57 | 22.58 | 0.00 | yes |
+| slow_cold | 100 kHz | 100 | 200.0 | 15041.5 | 22.47 | 22.58 | -0.10 | yes |
+| slow_cold | 1 MHz | 10 | 20.0 | 11917.8 | 4.50 | 4.53 | -0.03 | yes |
+| slow_cold | 1 MHz | 100 | 200.1 | 158146.9 | 2.04 | 4.53 | -2.49 | yes |
+| fast_hot | 1 kHz | 10 | 20.0 | 29.6 | 56.58 | 56.59 | 0.00 | yes |
+| fast_hot | 1 kHz | 100 | 200.0 | 296.3 | 56.58 | 56.59 | 0.00 | yes |
+| fast_hot | 10 kHz | 10 | 20.0 | 102.5 | 45.80 | 45.80 | 0.00 | yes |
+| fast_hot | 10 kHz | 100 | 200.0 | 1025.2 | 45.80 | 45.80 | 0.00 | yes |
+| fast_hot | 100 kHz | 10 | 20.0 | 897.7 | 26.96 | 26.96 | 0.00 | yes |
+| fast_hot | 100 kHz | 100 | 200.0 | 8982.4 | 26.95 | 26.96 | -0.01 | yes |
+| fast_hot | 1 MHz | 10 | 20.0 | 8190.7 | 7.76 | 7.76 | 0.00 | yes |
+| fast_hot | 1 MHz | 100 | 200.0 | 84746.9 | 7.46 | 7.76 | -0.30 | yes |
+| sf_cold | 1 kHz | 10 | 20.0 | 33.4 | 55.55 | 55.55 | 0.00 | yes |
+| sf_cold | 1 kHz | 100 | 200.0 | 444.6 | 53.06 | 55.55 | -2.49 | yes |
+| sf_cold | 10 kHz | 10 | 20.0 | 152.5 | 42.35 | 42.35 | 0.00 | yes |
+| sf_cold | 10 kHz | 100 | 200.0 | 1526.9 | 42.34 | 42.35 | -0.01 | yes |
+| sf_cold | 100 kHz | 10 | 20.0 | 1469.7 | 22.68 | 22.68 | 0.00 | yes |
+| sf_cold | 100 kHz | 100 | 200.0 | 14873.4 | 22.57 | 22.68 | -0.11 | yes |
+| sf_cold | 1 MHz | 10 | 20.0 | 11740.2 | 4.63 | 4.66 | -0.04 | yes |
+| sf_cold | 1 MHz | 100 | 200.1 | 156288.2 | 2.14 | 4.66 | -2.52 | yes |
+| fs_hot | 1 kHz | 10 | 20.0 | 31.1 | 56.15 | 56.15 | 0.00 | yes |
+| fs_hot | 1 kHz | 100 | 200.0 | 311.4 | 56.15 | 56.15 | 0.00 | yes |
+| fs_hot | 10 kHz | 10 | 20.0 | 103.5 | 45.72 | 45.72 | 0.00 | yes |
+| fs_hot | 10 kHz | 100 | 200.0 | 1035.1 | 45.72 | 45.72 | 0.00 | yes |
+| fs_hot | 100 kHz | 10 | 20.0 | 894.2 | 26.99 | 26.99 | 0.00 | yes |
+| fs_hot | 100 kHz | 100 | 200.0 | 8946.8 | 26.99 | 26.99 | -0.01 | yes |
+| fs_hot | 1 MHz | 10 | 20.0 | 8166.1 | 7.78 | 7.79 | 0.00 | yes |
+| fs_hot | 1 MHz | 100 | 200.0 | 84284.8 | 7.51 | 7.79 | -0.28 | yes |
 
 ![Model ripple rejection against frequency at every corner, both amplitudes](model_sweeps_ripple.png)
 
@@ -111,11 +111,11 @@ A pulse's deviation is the largest output move from the level before the train, 
 
 | Corner | 1 ns pulse (mV) | 10 ns pulse (mV) | 100 ns pulse (mV) | Train drift (uV) | Largest step (mV) | Worst move, 120 mV | Settled error (mV) | Settled error, 15 mV | End shift (uV) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 9.72 | 39.83 | 39.16 | 0.00 | 38.83 | within | 0.848 | within | 0.44 |
-| slow_cold | 8.62 | 35.08 | 34.34 | 0.01 | 41.80 | within | 1.715 | within | 0.36 |
-| fast_hot | 11.03 | 45.05 | 44.64 | 0.01 | 36.71 | within | -1.497 | within | 0.51 |
-| sf_cold | 8.61 | 34.80 | 34.12 | 0.01 | 43.01 | within | 2.193 | within | 0.39 |
-| fs_hot | 11.03 | 45.36 | 44.90 | 0.01 | 36.73 | within | -2.975 | within | 0.47 |
+| tt | 10.08 | 30.24 | 30.24 | 0.01 | 39.81 | within | 1.048 | within | 0.44 |
+| slow_cold | 9.03 | 26.81 | 26.81 | 0.01 | 42.87 | within | 1.875 | within | 0.36 |
+| fast_hot | 11.38 | 34.27 | 34.27 | 0.01 | 37.36 | within | -1.133 | within | 0.51 |
+| sf_cold | 9.05 | 27.07 | 27.07 | 0.01 | 44.17 | within | 2.294 | within | 0.39 |
+| fs_hot | 11.41 | 35.27 | 35.27 | 0.01 | 37.29 | within | -2.563 | within | 0.49 |
 
 ![Model load train at tt, load current and output](model_sweeps_load_train.png)
 
