@@ -72,8 +72,8 @@ module bohea_rail(vin, vss, vref, vout, vsense);
     // Load current floor
     // The load current is kept above zero by a smooth floor of this width,
     // so that its power stays defined. At no load the floor is w / 2, which
-    // adds 0.11 % to the zero's conductance with an exponent of 0.4 and less
-    // with a larger one.
+    // adds about 0.1 % to the zero's conductance with an exponent of 0.4 and
+    // less with a larger one.
     parameter real load_current_width = 1e-12 from (0:inf);
 
     real vsg, vsd, thermal, forward, reverse, drain;
