@@ -21,7 +21,7 @@ Cfb fb 0 100p
 
 * Gate held where the regulator holds it at 5 mA
 * The amplifier works open loop into a held gate, so the cascode and the
-* sink see the regulator's own voltages (Design review of the drawn core,
+* sink see the regulator's own voltages (Design review of the architecture,
 * finding RV3). Gate's noise current flows in the 1 Ohm, whose own noise is
 * left out, and the input-referred density is its voltage over the gain.
 Vgate_hold gate_source 0 dc {vref} ac 0

@@ -35,7 +35,7 @@ xresistor resistor_top 0 0 sky130_fd_pr__res_high_po_0p69 l=62
 
 * Current into the pass gate
 * Zero unless pulldown_hold=1, where the run sets it so the pull-down carries
-* half its largest current (Design review of the drawn core, finding CR4). A
+* half its largest current (Design review of the architecture, finding CR4). A
 * current at fold cannot hold it there: at DC the loop answers it with the
 * pair's difference current, and the gate's balance keeps the cascode current
 * at the sink's plus the pull-down's, above the pull-down's threshold.

@@ -133,12 +133,12 @@ Each result below comes from the sign-off of the schematics alone (``make schema
      - ldo_ea's analog configuration with vbn held at its tt value judges another amplifier.
      - the row passes on the wrong circuit
      - ldo_ea's configuration lists ldo_bias and biases vbn from it with the real loads.
-     - signoff run signoff/ldo_ea.toml: ea_flicker_corner on the extracted ldo_ea and ldo_bias, with ldo_pass's schematic as the load on gate and vbn, 5.01 kHz at tt, 7.65 kHz at slow_cold, 4.56 kHz at fast_hot. Met, SIGNOFF PASS.
+     - signoff run signoff/ldo_ea.toml: ea_flicker_corner on the extracted ldo_ea and ldo_bias, with ldo_pass's schematic as the load on gate and vbn, and the gate held at its 5 mA level, 5.46 kHz at tt, 5.20 kHz at slow_cold, 6.25 kHz at fast_hot. Met, SIGNOFF PASS.
    * - NR5
      - Under a layout fault only nets labelled in the top cell can be probed, so every run would void.
      - the layout fault proves nothing
      - Nets that a deck probes inside ldo_ea have whole names (tail, fold, mirror, diode_source, output_source, standing_bias, standing_source, sink_bias, sink_source) to be labelled on metal; the layout fault must move a figure or fail LVS.
-     - The nine nets, cascode and fold_level are labelled on metal in ldo_ea's top cell. signoff run signoff/ldo_ea.toml: the layout fault joined_mirror_wells fails LVS (32 nets in the layout against 33), and the circuit fault narrow_input_pair moves ea_flicker_corner to 13.4 to 18.3 kHz. Both caught.
+     - The nine nets, cascode and fold_level are labelled on metal in ldo_ea's top cell. signoff run signoff/ldo_ea.toml: the layout fault joined_mirror_wells fails LVS (34 nets in the layout against 35), and the circuit fault narrow_input_pair moves ea_flicker_corner to 13.8 to 14.8 kHz. Both caught.
    * - FR1
      - A 6 uA sink and standing source add about 0.12 each to the load gm ratio at sf_cold.
      - blocks ea_gm_ratio

@@ -46,7 +46,7 @@ Figures in bold miss the specification's limit.
 
 ## Misses
 
-The supply rejection holds at every crossing, 42.2 dB or more, including ss and sf at 1.6 V and 27 C and 125 C, and the ref device keeps 443 mV or more of Vds. The ea_noise bench holds the amplifier's gate where the regulator holds it at 5 mA (0.38 V at sf_cold_low to 1.19 V at fs_passives_high), so its cascode stays saturated at 1.6 V and 125 C too, and the flicker corner is 8.3 kHz at most (ff_cold_high), against 10 kHz. An earlier ea_noise bench held the gate at 1.2 V, above the folding level at 1.6 V and 125 C, and read up to 24.3 kHz there (Design review of the drawn core, finding RV3). No crossing misses a limit.
+The supply rejection holds at every crossing, 42.2 dB or more, including ss and sf at 1.6 V and 27 C and 125 C, and the ref device keeps 443 mV or more of Vds. The ea_noise bench holds the amplifier's gate where the regulator holds it at 5 mA (0.38 V at sf_cold_low to 1.19 V at fs_passives_high), so its cascode stays saturated at 1.6 V and 125 C too, and the flicker corner is 8.3 kHz at most (ff_cold_high), against 10 kHz. An earlier ea_noise bench held the gate at 1.2 V, above the folding level at 1.6 V and 125 C, and read up to 24.3 kHz there (Design review of the architecture, finding RV3). No crossing misses a limit.
 
 ## Design-review cases
 

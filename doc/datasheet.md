@@ -12,7 +12,7 @@ bohea-rail is a capacitor-less 1.2 V linear regulator on SKY130 for the VCO and 
   ┌────┴─────┐  vbn  ┌────┴──────┐   gate      ┌─────┴──────┐
   │ ldo_bias ├──────►│  ldo_ea   ├────────────►│  ldo_pass  ├──┬── vout ──► load
   │ beta mult│       │ nfet pair │             │ pfet pass  │  │
-  │ start-up ├──────►│ lvt load  │             │ Cc+Rz+Cz   │  │
+  │ start-up ├──────►│ lvt load  │             │ Cc+Rz(load)│  │
   │          │       │ folded out│             │ 100 pF     │  │
   └────┬─────┘  vbn  └─┬───────┬─┘             │ bleed      │  │
        │        ref_f  │       │ fb            └─────┬──────┘  │
@@ -27,7 +27,7 @@ bohea-rail is a capacitor-less 1.2 V linear regulator on SKY130 for the VCO and 
 | ldo_bias | beta multiplier with a start-up injector; 2.5 uA units on vbn |
 | ldo_filter | 2.2 MOhm of res_high_po and 60 pF of MIM between vref and the pair |
 | ldo_ea | nfet input pair, degenerated lvt mirror, folded output branch to the pass gate, start-up clamp, pull-up on vsense |
-| ldo_pass | pfet pass device of 3 mm, Miller Cc with Rz and Cz, 100 pF output MIM, 120 uA bleed |
+| ldo_pass | pfet pass device of 3 mm, Miller Cc with a nulling resistance that follows the load, 100 pF output MIM, 120 uA bleed |
 
 ## Pins
 
@@ -63,23 +63,30 @@ Accuracy figures are the 3-sigma bounds of 40 mismatch samples at each corner; t
 | integrated output noise | 100 Hz to 100 kHz, 5 mA | 10.6 | 12.3 | 14.6 | uVrms | extracted, run E |
 | supply rejection | 10 kHz, 5 mA | 41.9 | 44.0 | 45.8 | dB | extracted, run E |
 | supply rejection of the model | 10 kHz, 5 mA | 42.1 | 44.1 | 45.8 | dB | model, run E |
-| model less transistors, supply rejection | 10 kHz, 5 mA | 0.00480 | 0.101 | 0.325 | dB | model, run E |
-| phase margin | no load | 52.3 | 53.8 | 56.0 | deg | extracted, run E |
-| phase margin | 1 mA | 78.9 | 83.6 | 86.2 | deg | extracted, run E |
-| phase margin | 5 mA | 85.5 | 88.9 | 89.5 | deg | extracted, run E |
-| phase margin | no load, 20 pF at vout | 49.6 | 50.7 | 52.7 | deg | extracted, run E |
-| load-step excursion | 0.5 to 5 mA and back, 1 us edges | 40.8 | 41.2 | 50.6 | mV | extracted, run E |
-| load-step excursion | as above, 20 pF at vout | 40.5 | 41.5 | 50.8 | mV | extracted, run E |
+| model less transistors, supply rejection | 10 kHz, 5 mA | 0.00540 | 0.100 | 0.326 | dB | model, run E |
+| phase margin | no load | 54.6 | 56.6 | 58.9 | deg | extracted, run E |
+| phase margin | 1 mA | 65.5 | 68.2 | 69.6 | deg | extracted, run E |
+| phase margin | 5 mA | 66.6 | 69.3 | 70.3 | deg | extracted, run E |
+| phase margin | no load, 20 pF at vout | 51.6 | 53.2 | 55.2 | deg | extracted, run E |
+| gain margin | no load | 10.8 | 11.1 | 12.0 | dB | extracted, run E |
+| gain margin | 1 mA | 11.1 | 11.1 | 13.0 | dB | extracted, run E |
+| gain margin | 5 mA | 11.7 | 11.7 | 13.9 | dB | extracted, run E |
+| gain margin | 1 mA, 20 pF at vout | 11.0 | 11.0 | 12.8 | dB | extracted, run E |
+| gain margin | 5 mA, pull-down held at half its current | 12.3 | 12.3 | 13.3 | dB | extracted, run E |
+| load-step excursion | 0.5 to 5 mA and back, 1 us edges | 41.4 | 48.0 | 55.7 | mV | extracted, run E |
+| load-step excursion | as above, 20 pF at vout | 41.2 | 48.4 | 55.9 | mV | extracted, run E |
+| ringing after a load edge | from 10 us after each edge, 1 us windows | 0.00000576 | 0.00000758 | 0.00000758 | mV | extracted, run E |
+| ringing after start-up | from 10 us after the clamp's release, 1 us windows | 0.000974 | 0.00255 | 0.00633 | mV | extracted, run E |
 | output less vref | no load, 3 sigma of mismatch | -1.81 | 1.18 | 4.93 | mV | extracted, run E |
 | output less vref | 5 mA, 3 sigma of mismatch | -5.10 | 0.914 | 4.69 | mV | extracted, run E |
 | output error after start-up | 0 and 5 mA, no mismatch | 1.26 | 1.29 | 2.74 | mV | extracted, run E |
 | input current | no load, bleed included; tt only | - | 146 | - | uA | extracted, run E |
 | start-up time to within 15 mV | 10 us vin ramp, vref ramping | 493 | 607 | 742 | us | extracted, run E |
 | start-up overshoot | 10 us vin ramp, vref ramping | 0 | 0 | 0.001000 | mV | extracted, run E |
-| start-up overshoot | vref up before vin | 22.3 | 36.0 | 71.9 | mV | extracted, run E |
+| start-up overshoot | vref up before vin | 22.3 | 40.7 | 75.5 | mV | extracted, run E |
 | bias start-up time | 10 us vin ramp | 6.55 | 6.98 | 8.81 | us | extracted, run E |
-| amplifier 1/f corner | amplifier as a buffer | 3.99 | 4.99 | 7.64 | kHz | extracted, run E |
-| amplifier load gm over pair gm | noise-weighted | 0.251 | 0.252 | 0.277 |  | extracted, run E |
+| amplifier 1/f corner | amplifier alone, gate held at its 5 mA level | 4.81 | 5.46 | 6.25 | kHz | extracted, run E |
+| amplifier load gm over pair gm | noise-weighted | 0.249 | 0.249 | 0.265 |  | extracted, run E |
 
 The long sweeps on the model (PSRR and noise from 10 Hz to 10 MHz, vin ripple in the time domain, load-step trains) are in the guide Model sweeps, with their own runs.
 
@@ -89,7 +96,7 @@ All at tt with the core extracted, from `make curves`, which runs the benches th
 
 - The supply rejection falls from 70 dB at 100 Hz to 44 dB at 10 kHz and is gone above the loop's crossover, near 2 MHz. Near 10 MHz vout carries about 3.5 times the ripple on vin (-11 dB), so keep the supply clean there.
 - Below the filter's pole, about 1.2 kHz, the output noise density is the filter resistor's, about 0.2 uV/sqrt(Hz); above it the density falls to the amplifier's white level, about 25 nV/sqrt(Hz), with its 1/f noise between.
-- The loop gain crosses 0 dB near 2 MHz at every load; the margin is least at no load.
+- The loop gain crosses 0 dB near 1.5 MHz at no load and 2.3 MHz at load. The nulling resistance follows the load, so above the crossover the gain keeps falling and is about 11 dB below 0 dB where the phase passes -180 degrees, at every load; the key gives both margins.
 - At start-up, vout stays at 0 V until the start-up clamp lets go, about 0.2 ms after vin, then follows the filtered reference and settles within 15 mV by 0.61 ms at tt.
 
 | | |
@@ -117,7 +124,6 @@ Every item still open in the sign-off, with its best figure and reason, as signo
 
 - `chopped_amplifier`: the chopped error amplifier that moves the flicker corner below 1 kHz is not built yet
 - `bohea_rail:spec:ea_flicker_corner_chopped`: not built yet: ldo_chop, the chopped mode's cell, and its chopped_noise bench come with the chopped mode
-- `vin_dip`: outside CI, on the schematic: design-review case DR7 with vin dipping to 1.3 V overshoots by 352.5 mV at ss_cold_low, 396.4 mV at sf_cold_low and 129.6 mV at ff_passives_high against 120 mV; the release replica cannot tell 1.3 V from 1.6 V at sf_cold under mismatch, three attempts are in the note "Input dip at the cold corners"
-- `crossings`: outside CI, on the schematic: the ea_noise buffer bench holds the gate at 1.2 V, above the folding level at 1.6 V and 125 C, and reads a flicker corner of 24.3 kHz at ff, 11.8 kHz at ss and 10.6 kHz at sf there, 11.1 kHz at ss and 10.4 kHz at sf at -40 C with low passives, against 10 kHz; the whole regulator's output noise at those crossings is 10.8 to 14.5 uVrms
+- `vin_dip`: outside CI, on the schematic: design-review case DR7 with vin dipping to 1.3 V overshoots by 359.5 mV at ss_cold_low, 395.6 mV at sf_cold_low and 132.4 mV at ff_passives_high against 120 mV; the release replica cannot tell 1.3 V from 1.6 V at sf_cold under mismatch, three attempts are in the note "Input dip at the cold corners"
 
 The stretch goals that are printed but gate nothing: the supply rejection stretch of 46 dB is missed (worst corner in the table above); the noise stretch of 15 uVrms is met.

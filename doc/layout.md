@@ -8,7 +8,7 @@ Every row of `signoff run signoff/bohea_rail.toml` now simulates the extracted l
 
 | cell | size | area | wiring capacitance | drawn sign-off | row on the cell alone (extracted), worst |
 |---|---|---|---|---|---|
-| ldo_ea | 200.2 um by 135.5 um | 27,125 um^2 | 961.0 fF | `signoff run signoff/ldo_ea.toml`: SIGNOFF PASS, zero DRC errors in the KLayout deck and in Magic's full rules, LVS 51 devices and 8 ports match, both planted faults caught | ea_flicker_corner 7.64 kHz at slow_cold (4.99 at tt, 4.61 at fast_hot), at most 10 kHz |
+| ldo_ea | 200.2 um by 135.5 um | 27,125 um^2 | 961.0 fF | `signoff run signoff/ldo_ea.toml`: SIGNOFF PASS, zero DRC errors in the KLayout deck and in Magic's full rules, LVS 51 devices and 8 ports match, both planted faults caught | ea_flicker_corner 6.25 kHz at fast_hot (5.46 at tt, 5.20 at slow_cold), at most 10 kHz, with the gate held at its 5 mA level |
 | ldo_bias | 24.0 um by 90.0 um | 2,158 um^2 | 168.6 fF | `signoff run signoff/ldo_bias.toml`: SIGNOFF PASS, zero DRC errors, LVS 9 devices and 3 ports match | bias_startup 8.65 us at slow_cold (6.98 at tt, 6.62 at fast_hot), at most 20 us |
 
 Area and wiring capacitance are the figures of those two runs. Antenna and density rules are not run by them.
@@ -97,5 +97,5 @@ Both are patches in `tests/faults/` that signoff/ldo_ea.toml's `[[fault]]` entri
 
 | fault | slip | caught by |
 |---|---|---|
-| joined_mirror_wells (layout) | the four wells of the interdigitated mirror joined into one, as for a mirror with its bodies at vin, which shorts diode_source to output_source | lvs of ldo_ea: 32 nets in the layout against 33 |
-| narrow_input_pair (circuit) | the input pair sized W = 20 um, fingers of 2.5 um, where 200 um was meant, in schematic and layout alike | ea_flicker_corner: 13.4 to 18.3 kHz against at most 10 kHz at all three corners |
+| joined_mirror_wells (layout) | the four wells of the interdigitated mirror joined into one, as for a mirror with its bodies at vin, which shorts diode_source to output_source | lvs of ldo_ea: 34 nets in the layout against 35 |
+| narrow_input_pair (circuit) | the input pair sized W = 20 um, fingers of 2.5 um, where 200 um was meant, in schematic and layout alike | ea_flicker_corner: 13.8 to 14.8 kHz against at most 10 kHz at all three corners |
