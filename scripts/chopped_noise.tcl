@@ -422,7 +422,8 @@ proc chopped::estimate {table} {
             set t [lindex $thermals $i]
             set f [lindex $flickers $i]
             set c [lindex $folded $i]
-            lset output $i [expr {[lindex $output $i] - $f + $c}]
+            # The total may hold the 1/f part a few parts in 1e9 short
+            lset output $i [expr {max(0.0, [lindex $output $i] - $f + $c)}]
             lset amplifierPsd $i [expr {[lindex $amplifierPsd $i] + $t + $c}]
             lset amplifierThermal $i [expr {[lindex $amplifierThermal $i] + $t}]
         }
