@@ -273,7 +273,7 @@ proc chopped::end_slope {fa ra fb rb what} {
 # frequencies outputs: T(f) times the sum over odd k of (2/(k pi))^2 times
 # R(|f - k fchop|) + R(f + k fchop). Returns the folded PSDs and the bound on
 # the share of the harmonics left out, the largest over the outputs.
-proc chopped::fold {freqs thermals flickers fchop outputs {what "device"}} {
+proc chopped::fold {freqs thermals flickers chopFrequency outputs {what "device"}} {
     variable highestHarmonic
     variable pi
     if {[llength $freqs] != [llength $thermals]
@@ -308,10 +308,10 @@ proc chopped::fold {freqs thermals flickers fchop outputs {what "device"}} {
     # Beyond the highest harmonic K both sidebands lie above (K + 1.5) fchop
     # for f up to fchop/2, where the ratio falls, and the weights of the odd
     # k > K add up to less than 4/(pi^2) / (2K) per sideband.
-    set tailStart [expr {($highestHarmonic + 1.5) * $fchop}]
+    set tailStart [expr {($highestHarmonic + 1.5) * $chopFrequency}]
     if {$tailStart <= [lindex $freqs end]} {
         Fail RANGE "$what: the sweep ends at [format %g [lindex $freqs end]] Hz,\
-            above harmonic $highestHarmonic of [format %g $fchop] Hz, where\
+            above harmonic $highestHarmonic of [format %g $chopFrequency] Hz, where\
             the tail bound needs a falling ratio"
     }
     set tail [expr {4 / ($pi * $pi * $highestHarmonic)
@@ -324,14 +324,14 @@ proc chopped::fold {freqs thermals flickers fchop outputs {what "device"}} {
     set folded {}
     set worstShare 0.0
     foreach f $outputs {
-        if {$f > $fchop / 2.0} {
+        if {$f > $chopFrequency / 2.0} {
             Fail RANGE "$what: output frequency [format %g $f] Hz is above\
-                fchop/2, [format %g [expr {$fchop / 2.0}]] Hz"
+                fchop/2, [format %g [expr {$chopFrequency / 2.0}]] Hz"
         }
         set sum 0.0
         foreach {k weight} $weights {
-            set lower [ratio_at $freqs $ratios $slopes [expr {$k * $fchop - $f}]]
-            set upper [ratio_at $freqs $ratios $slopes [expr {$k * $fchop + $f}]]
+            set lower [ratio_at $freqs $ratios $slopes [expr {$k * $chopFrequency - $f}]]
+            set upper [ratio_at $freqs $ratios $slopes [expr {$k * $chopFrequency + $f}]]
             set sum [expr {$sum + $weight * ($lower + $upper)}]
         }
         if {$sum > 0} {
@@ -356,11 +356,11 @@ proc chopped::estimate {table} {
     set freqs [dict get $columns frequency]
     set gains [dict get $columns gain]
     set totals [dict get $columns total]
-    set fchop [dict get $table constants chop_frequency]
-    set cg [dict get $table constants gate_capacitance]
-    set rf [dict get $table constants filter_resistance]
-    set rsc [expr {1 / (2 * $fchop * $cg)}]
-    set share [expr {$rf / $rsc}]
+    set chopFrequency [dict get $table constants chop_frequency]
+    set gateCapacitance [dict get $table constants gate_capacitance]
+    set filterResistance [dict get $table constants filter_resistance]
+    set switchedResistance [expr {1 / (2 * $chopFrequency * $gateCapacitance)}]
+    set filterShare [expr {$filterResistance / $switchedResistance}]
     set count [llength $freqs]
 
     # Listed devices against the total
@@ -381,14 +381,14 @@ proc chopped::estimate {table} {
     # Points of the estimate
     set outputs {}
     foreach f $freqs {
-        if {$f <= $fchop / 2.0} {
+        if {$f <= $chopFrequency / 2.0} {
             lappend outputs $f
         }
     }
     set points [llength $outputs]
     if {$points < 2} {
         Fail RANGE "the sweep has $points points at or below fchop/2,\
-            [format %g [expr {$fchop / 2.0}]] Hz, at least 2 are needed"
+            [format %g [expr {$chopFrequency / 2.0}]] Hz, at least 2 are needed"
     }
 
     # Output and amplifier densities
@@ -406,7 +406,7 @@ proc chopped::estimate {table} {
         }
         foreach device [dict get $table filter] {
             lset output $i [expr {[lindex $output $i]
-                + $share * [lindex [dict get $columns filter_thermal_$device] $i]}]
+                + $filterShare * [lindex [dict get $columns filter_thermal_$device] $i]}]
         }
         lappend amplifierPsd $psd
         lappend amplifierThermal $thermal
@@ -415,7 +415,7 @@ proc chopped::estimate {table} {
     foreach device [dict get $table inside] {
         set thermals [dict get $columns inside_thermal_$device]
         set flickers [dict get $columns inside_flicker_$device]
-        lassign [fold $freqs $thermals $flickers $fchop $outputs \
+        lassign [fold $freqs $thermals $flickers $chopFrequency $outputs \
             "device $device"] folded deviceShare
         set worstShare [expr {max($worstShare, $deviceShare)}]
         for {set i 0} {$i < $points} {incr i} {
@@ -500,7 +500,8 @@ proc chopped::estimate {table} {
 
     return [dict create freqs $outputs output $output input $inputPsd \
         white $white floor_hz $floorHz plateau $plateau corner_hz $cornerHz \
-        corner_below $below rsc $rsc share $share tail $worstShare]
+        corner_below $below switched_resistance $switchedResistance \
+        filter_share $filterShare tail $worstShare]
 }
 
 # Output density file in the noise bench's layout
@@ -549,8 +550,8 @@ proc chopped::main {arguments} {
             $highestHarmonic"
         set result [estimate $table]
         puts [format "switched-capacitor resistance %.4g MOhm, adding %.4g\
-            times the filter's thermal part" [expr {[dict get $result rsc] / 1e6}] \
-            [dict get $result share]]
+            times the filter's thermal part" [expr {[dict get $result switched_resistance] / 1e6}] \
+            [dict get $result filter_share]]
         puts [format "harmonics left out carry at most %.3g of the folded part" \
             [dict get $result tail]]
         puts [format "estimate covers %g Hz to %g Hz (up to fchop/2); floor at\
