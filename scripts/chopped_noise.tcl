@@ -5,9 +5,8 @@
 # part of each device inside the choppers is removed and added back folded
 # around the odd harmonics of the chopping frequency, each weighted by
 # (2/(k pi))^2; the input chopper's switched-capacitor resistance adds Rf/Rsc
-# times the filter resistor's thermal contribution (Architecture of the
-# regulator, section Chopped mode; Design review of the architecture,
-# finding CR1).
+# times the filter resistor's thermal contribution (bohea-rail architecture,
+# section Chopped mode; Design review of the architecture, finding CR1).
 #
 # The input is one whitespace table, one line per frequency, whose first line
 # names the columns. Power densities are output PSDs in V^2/Hz.
