@@ -5,7 +5,7 @@ SHELL := /bin/bash
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-CELLS := ldo_bias ldo_filter ldo_ea ldo_pass
+CELLS := ldo_bias ldo_filter ldo_ea ldo_pass ldo_chop
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 DRAWN := ldo_ea ldo_bias
 LAYOUTS := $(DRAWN:%=build/layout/%.mag)
