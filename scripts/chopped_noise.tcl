@@ -15,17 +15,17 @@
 #   gain                     V/V from the amplifier's input to the output
 #   total                    the run's whole output PSD, every device
 #   chop_frequency           Hz, fchop, the same on every line
-#   gate_capacitance         F, Cg switched per input gate, the same on every line
-#   filter_resistance        Ohm, Rf of the reference filter, the same on every line
 #   inside_thermal_NAME      thermal part of a device inside the choppers
 #   inside_flicker_NAME      its 1/f part
-#   amplifier_thermal_NAME   thermal part of another amplifier device
-#   amplifier_flicker_NAME   its 1/f part
 #   filter_thermal_NAME      thermal part of (a segment of) the filter resistor
+#   gate_capacitance         F, Cg switched per input gate, the same on every line
+#   filter_resistance        Ohm, Rf of the reference filter, the same on every line
 #
-# Inside and amplifier columns come in pairs; the amplifier (ldo_ea and
-# ldo_chop) is every inside and amplifier device. Devices of the other blocks
-# need no column, since the total carries them.
+# Inside columns come in pairs, and at least one device is inside. The filter
+# columns and the two constants after them come together or not at all: a run
+# of the amplifier alone, whose reference is a stiff source, has no filter for
+# the switched-capacitor noise to land on. Every device of the run counts in
+# the input-referred density, as in the amplifier bench.
 
 package require Tcl 8.6
 
@@ -43,17 +43,16 @@ namespace eval chopped {
     # folded part, or the estimate fails.
     variable tailLimit 1e-3
 
-    # The plateau is read below the row's 1 kHz limit, far below the nulling
-    # path's crossover of about 10 kHz.
+    # The plateau is read at the row's 1 kHz limit, below the nulling path's
+    # crossover of about 10 kHz.
     variable plateauEdge 1000.0
 
     # wrdata prints nine or ten significant digits, so the listed devices may
     # add up to a few parts in 1e9 over the total.
     variable sumTolerance 1e-6
 
-    variable required {frequency gain total chop_frequency gate_capacitance
-        filter_resistance}
-    variable constants {chop_frequency gate_capacitance filter_resistance}
+    variable required {frequency gain total chop_frequency}
+    variable filterConstants {gate_capacitance filter_resistance}
 
     variable pi [expr {acos(-1)}]
 }
@@ -66,7 +65,7 @@ proc chopped::Fail {code message} {
 
 proc chopped::read_table {path} {
     variable required
-    variable constants
+    variable filterConstants
     if {![file exists $path]} {
         Fail MISSING "noise table '$path' does not exist"
     }
@@ -97,20 +96,19 @@ proc chopped::read_table {path} {
     set roles [dict create]
     set parts {}
     set inside {}
-    set amplifier {}
     set filter {}
     foreach name $names {
         if {[dict exists $roles $name]} {
             Fail HEADER "noise table '$path': column '$name' appears twice"
         }
-        if {$name in $required} {
+        if {$name in $required || $name in $filterConstants} {
             dict set roles $name $name
-        } elseif {[regexp {^(inside|amplifier)_(thermal|flicker)_([a-z0-9_]+)$} \
-                $name -> group part device]} {
-            dict set roles $name [list $group $part $device]
+        } elseif {[regexp {^inside_(thermal|flicker)_([a-z0-9_]+)$} \
+                $name -> part device]} {
+            dict set roles $name [list inside $part $device]
             lappend parts $name
-            if {$device ni [set $group]} {
-                lappend $group $device
+            if {$device ni $inside} {
+                lappend inside $device
             }
         } elseif {[regexp {^filter_thermal_([a-z0-9_]+)$} $name -> device]} {
             dict set roles $name [list filter thermal $device]
@@ -118,8 +116,8 @@ proc chopped::read_table {path} {
             lappend filter $device
         } else {
             Fail COLUMN "noise table '$path': column '$name' is not one of\
-                [join $required {, }], inside_thermal_NAME, inside_flicker_NAME,\
-                amplifier_thermal_NAME, amplifier_flicker_NAME, filter_thermal_NAME"
+                [join [concat $required $filterConstants] {, }],\
+                inside_thermal_NAME, inside_flicker_NAME, filter_thermal_NAME"
         }
     }
     foreach name $required {
@@ -127,13 +125,11 @@ proc chopped::read_table {path} {
             Fail COLUMN "noise table '$path': column '$name' is missing"
         }
     }
-    foreach group {inside amplifier} {
-        foreach device [set $group] {
-            foreach part {thermal flicker} {
-                if {![dict exists $roles ${group}_${part}_$device]} {
-                    Fail COLUMN "noise table '$path': device '$device' has no\
-                        column '${group}_${part}_$device'"
-                }
+    foreach device $inside {
+        foreach part {thermal flicker} {
+            if {![dict exists $roles inside_${part}_$device]} {
+                Fail COLUMN "noise table '$path': device '$device' has no\
+                    column 'inside_${part}_$device'"
             }
         }
     }
@@ -141,9 +137,23 @@ proc chopped::read_table {path} {
         Fail COLUMN "noise table '$path': no device inside the choppers\
             (no inside_thermal_NAME column)"
     }
-    if {[llength $filter] == 0} {
-        Fail COLUMN "noise table '$path': no filter resistor column\
-            (filter_thermal_NAME)"
+    # Filter columns and their constants come together
+    set constants {chop_frequency}
+    if {[llength $filter] > 0} {
+        foreach name $filterConstants {
+            if {![dict exists $roles $name]} {
+                Fail COLUMN "noise table '$path': column '$name' is missing,\
+                    and the filter columns need it"
+            }
+            lappend constants $name
+        }
+    } else {
+        foreach name $filterConstants {
+            if {[dict exists $roles $name]} {
+                Fail COLUMN "noise table '$path': column '$name' without a\
+                    filter resistor column (filter_thermal_NAME)"
+            }
+        }
     }
 
     # Data lines
@@ -209,7 +219,7 @@ proc chopped::read_table {path} {
     }
 
     return [dict create columns $columns constants $values parts $parts \
-        inside $inside amplifier $amplifier filter $filter]
+        inside $inside filter $filter]
 }
 
 # Ratio of 1/f to thermal part
@@ -356,10 +366,14 @@ proc chopped::estimate {table} {
     set gains [dict get $columns gain]
     set totals [dict get $columns total]
     set chopFrequency [dict get $table constants chop_frequency]
-    set gateCapacitance [dict get $table constants gate_capacitance]
-    set filterResistance [dict get $table constants filter_resistance]
-    set switchedResistance [expr {1 / (2 * $chopFrequency * $gateCapacitance)}]
-    set filterShare [expr {$filterResistance / $switchedResistance}]
+    set switchedResistance 0.0
+    set filterShare 0.0
+    if {[llength [dict get $table filter]] > 0} {
+        set gateCapacitance [dict get $table constants gate_capacitance]
+        set filterResistance [dict get $table constants filter_resistance]
+        set switchedResistance [expr {1 / (2 * $chopFrequency * $gateCapacitance)}]
+        set filterShare [expr {$filterResistance / $switchedResistance}]
+    }
     set count [llength $freqs]
 
     # Listed devices against the total
@@ -390,26 +404,8 @@ proc chopped::estimate {table} {
             [format %g [expr {$chopFrequency / 2.0}]] Hz, at least 2 are needed"
     }
 
-    # Output and amplifier densities
-    set output [lrange $totals 0 $points-1]
-    set amplifierPsd {}
-    set amplifierThermal {}
-    for {set i 0} {$i < $points} {incr i} {
-        set psd 0.0
-        set thermal 0.0
-        foreach device [dict get $table amplifier] {
-            set t [lindex [dict get $columns amplifier_thermal_$device] $i]
-            set psd [expr {$psd + $t
-                + [lindex [dict get $columns amplifier_flicker_$device] $i]}]
-            set thermal [expr {$thermal + $t}]
-        }
-        foreach device [dict get $table filter] {
-            lset output $i [expr {[lindex $output $i]
-                + $filterShare * [lindex [dict get $columns filter_thermal_$device] $i]}]
-        }
-        lappend amplifierPsd $psd
-        lappend amplifierThermal $thermal
-    }
+    # Every device, with the inside ones folded
+    set estimated [lrange $totals 0 $points-1]
     set worstShare 0.0
     foreach device [dict get $table inside] {
         set thermals [dict get $columns inside_thermal_$device]
@@ -418,13 +414,9 @@ proc chopped::estimate {table} {
             "device $device"] folded deviceShare
         set worstShare [expr {max($worstShare, $deviceShare)}]
         for {set i 0} {$i < $points} {incr i} {
-            set t [lindex $thermals $i]
-            set f [lindex $flickers $i]
-            set c [lindex $folded $i]
             # The total may hold the 1/f part a few parts in 1e9 short
-            lset output $i [expr {max(0.0, [lindex $output $i] - $f + $c)}]
-            lset amplifierPsd $i [expr {[lindex $amplifierPsd $i] + $t + $c}]
-            lset amplifierThermal $i [expr {[lindex $amplifierThermal $i] + $t}]
+            lset estimated $i [expr {max(0.0, [lindex $estimated $i]
+                - [lindex $flickers $i] + [lindex $folded $i])}]
         }
     }
     if {$worstShare > $tailLimit} {
@@ -432,17 +424,25 @@ proc chopped::estimate {table} {
             of the folded part, over the limit $tailLimit"
     }
 
-    # Input-referred densities
+    # Output density with the switched-capacitor noise
+    set output $estimated
+    foreach device [dict get $table filter] {
+        for {set i 0} {$i < $points} {incr i} {
+            lset output $i [expr {[lindex $output $i]
+                + $filterShare * [lindex [dict get $columns filter_thermal_$device] $i]}]
+        }
+    }
+
+    # Input-referred density
     set inputPsd {}
-    set inputThermal {}
     for {set i 0} {$i < $points} {incr i} {
-        set gainSquared [expr {[lindex $gains $i] ** 2}]
-        lappend inputPsd [expr {[lindex $amplifierPsd $i] / $gainSquared}]
-        lappend inputThermal [expr {[lindex $amplifierThermal $i] / $gainSquared}]
+        lappend inputPsd [expr {[lindex $estimated $i] / [lindex $gains $i] ** 2}]
     }
 
     # White floor
-    # The thermal part where the estimated density is lowest.
+    # The lowest estimated density up to fchop/2. Devices that are not listed
+    # cannot be split into thermal and 1/f parts, so any 1/f left there counts
+    # as white.
     set floorIndex 0
     for {set i 1} {$i < $points} {incr i} {
         if {[lindex $inputPsd $i] < [lindex $inputPsd $floorIndex]} {
@@ -450,25 +450,28 @@ proc chopped::estimate {table} {
         }
     }
     set floorHz [lindex $outputs $floorIndex]
-    set white [lindex $inputThermal $floorIndex]
-    if {!($white > 0) || $white < 0.5 * [lindex $inputPsd $floorIndex]} {
-        Fail FLOOR "no white floor up to fchop/2: at [format %g $floorHz] Hz,\
-            the lowest point, the thermal part is [format %.3g $white] of\
-            [format %.3g [lindex $inputPsd $floorIndex]] V^2/Hz"
+    set white [lindex $inputPsd $floorIndex]
+    if {!($white > 0)} {
+        Fail FLOOR "no white floor up to fchop/2: the lowest density, at\
+            [format %g $floorHz] Hz, is [format %.3g $white] V^2/Hz"
+    }
+    if {$floorIndex == 0} {
+        Fail FLOOR "no white floor up to fchop/2: the density is lowest at the\
+            sweep's first point, [format %g $floorHz] Hz"
     }
 
-    # Plateau below the row's limit
-    set plateau {}
-    for {set i 0} {$i <= $floorIndex && [lindex $outputs $i] <= $plateauEdge} {incr i} {
-        set ratio [expr {[lindex $inputPsd $i] / $white}]
-        if {$plateau eq "" || $ratio > $plateau} {
-            set plateau $ratio
-        }
+    # Plateau at the row's limit
+    # The density at the edge, log-log between the points around it.
+    if {$plateauEdge < [lindex $outputs 0] || $plateauEdge > $floorHz} {
+        Fail RANGE "the plateau's [format %g $plateauEdge] Hz is outside the\
+            sweep's [format %g [lindex $outputs 0]] Hz to the floor's\
+            [format %g $floorHz] Hz"
     }
-    if {$plateau eq ""} {
-        Fail RANGE "no point at or below [format %g $plateauEdge] Hz and the\
-            floor's [format %g $floorHz] Hz for the plateau"
+    set ratios {}
+    foreach psd [lrange $inputPsd 0 $floorIndex] {
+        lappend ratios [expr {$psd / $white}]
     }
+    set plateau [ratio_at [lrange $outputs 0 $floorIndex] $ratios {0 0} $plateauEdge]
 
     # Corner at twice the white floor
     # The highest crossing below the floor's frequency, as the amplifier bench
@@ -523,8 +526,8 @@ proc chopped::main {arguments} {
     variable band
     variable highestHarmonic
     set usage "usage: tclsh chopped_noise.tcl TABLE ?OUTPUT_PSD?\n(TABLE\
-        carries fchop, Cg and Rf in its columns chop_frequency,\
-        gate_capacitance and filter_resistance)"
+        carries fchop in its column chop_frequency, and with filter columns\
+        Cg and Rf in gate_capacitance and filter_resistance)"
     if {[llength $arguments] < 1 || [llength $arguments] > 2} {
         puts stderr $usage
         return 2
@@ -537,20 +540,23 @@ proc chopped::main {arguments} {
         set table [read_table $path]
         set freqs [dict get $table columns frequency]
         puts [format "read %d points from %g Hz to %g Hz: %d inside the\
-            choppers, %d other amplifier, %d filter" [llength $freqs] \
+            choppers, %d filter" [llength $freqs] \
             [lindex $freqs 0] [lindex $freqs end] \
             [llength [dict get $table inside]] \
-            [llength [dict get $table amplifier]] \
             [llength [dict get $table filter]]]
-        puts [format "chopping at %g Hz with %g F per gate" \
-            [dict get $table constants chop_frequency] \
-            [dict get $table constants gate_capacitance]]
+        puts [format "chopping at %g Hz" [dict get $table constants chop_frequency]]
         puts "folding the inside devices' 1/f parts over odd harmonics 1 to\
             $highestHarmonic"
         set result [estimate $table]
-        puts [format "switched-capacitor resistance %.4g MOhm, adding %.4g\
-            times the filter's thermal part" [expr {[dict get $result switched_resistance] / 1e6}] \
-            [dict get $result filter_share]]
+        if {[llength [dict get $table filter]] > 0} {
+            puts [format "switched-capacitor resistance %.4g MOhm with %g F per\
+                gate, adding %.4g times the filter's thermal part" \
+                [expr {[dict get $result switched_resistance] / 1e6}] \
+                [dict get $table constants gate_capacitance] \
+                [dict get $result filter_share]]
+        } else {
+            puts "no filter in the run, so no switched-capacitor noise is added"
+        }
         puts [format "harmonics left out carry at most %.3g of the folded part" \
             [dict get $result tail]]
         puts [format "estimate covers %g Hz to %g Hz (up to fchop/2); floor at\

@@ -3,8 +3,9 @@ Chopped noise case: three resistors with 1/f noise into a buffer at 27 C
 .temp 27
 
 * Chain under test
-* r1 stands for a device inside the choppers, r2 for another amplifier
-* device and r3 for the filter resistor. rg carries the dc current that the
+* r1 stands for a device inside the choppers and r3 for the filter resistor.
+* r2 stands for another amplifier device: it has no column of its own and
+* counts through the total only. rg carries the dc current that the
 * resistors' 1/f noise needs and makes no noise of its own.
 vin in 0 dc 1 ac 1
 r1 in a 10k rflicker_inside
@@ -41,11 +42,9 @@ let gate_capacitance = 0 * frequency + 1e-13
 let filter_resistance = 0 * frequency + 30e3
 let inside_thermal_r1 = onoise_r1_thermal ^ 2
 let inside_flicker_r1 = onoise_r1_1overf ^ 2
-let amplifier_thermal_r2 = onoise_r2_thermal ^ 2
-let amplifier_flicker_r2 = onoise_r2_1overf ^ 2
 let filter_thermal_r3 = onoise_r3_thermal ^ 2
 set wr_singlescale
 set wr_vecnames
-wrdata resistor_chain.txt gain total chop_frequency gate_capacitance filter_resistance inside_thermal_r1 inside_flicker_r1 amplifier_thermal_r2 amplifier_flicker_r2 filter_thermal_r3
+wrdata resistor_chain.txt gain total chop_frequency gate_capacitance filter_resistance inside_thermal_r1 inside_flicker_r1 filter_thermal_r3
 .endc
 .end
