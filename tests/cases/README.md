@@ -1,8 +1,8 @@
 # Design-review cases
 
-These decks cover the design-review findings that no CI row covers, and run outside CI. `noise/` holds a test input of the noise integrator, and `chopped_noise/` one of the chopped noise estimate: a deck of three resistors with 1/f noise into a buffer, which you run from that folder with `ngspice -b resistor_chain.sp`, and the table it writes.
+These decks cover the design-review findings that no CI row covers, and run outside CI. `noise/` holds a test input of the noise integrator, and `chopped_noise/` one of the chopped noise estimate: a deck of three resistors with 1/f noise into a buffer, which you run from that folder with `ngspice -b resistor_chain.sp`, and the table it writes. In it r1 stands for a device inside the choppers and r3 for the filter resistor, each with its columns, and r2 for another amplifier device, which has no column and counts through the total only.
 
-Each deck has the benches' form: it loads no models, includes `spice/bohea_rail.spice` and takes `{vdd}` and `{vref}` from the corner, so it runs through `signoff sim`. You run one case at one corner with
+Each deck in the table below has the benches' form: it loads no models, includes `spice/bohea_rail.spice` and takes `{vdd}` and `{vref}` from the corner, so it runs through `signoff sim`. You run one case at one corner with
 
     make netlists
     signoff sim tests/cases/crossings.toml dr7_precharged_filter --corner tt
