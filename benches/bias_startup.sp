@@ -18,13 +18,13 @@ XMtail tail_drain vbn 0 0 sky130_fd_pr__nfet_01v8 L=1 W=100 nf=1 ad=29 as=29 pd=
 Vtail tail_drain 0 0.5
 
 * bleed replica at 1.2 V
-XMbleed bleed_drain vbn 0 0 sky130_fd_pr__nfet_01v8 L=1 W=880 nf=1 ad=255.2 as=255.2 pd=1760.58 ps=1760.58
-+ nrd=0.00033 nrs=0.00033 sa=0 sb=0 sd=0 mult=1 m=1
+XMbleed bleed_drain vbn 0 0 sky130_fd_pr__nfet_01v8 L=1 W=800 nf=1 ad=232 as=232 pd=1600.58 ps=1600.58
++ nrd=0.00036 nrs=0.00036 sa=0 sb=0 sd=0 mult=1 m=1
 Vbleed bleed_drain 0 1.2
 
 * rest of the vbn load
-* 4.8 pF, 49 um square: with the saturated replicas' 4.8 pF it makes about
-* 9.6 pF of mirror gates, reference branches, small sinks and wiring on vbn in
+* 4.8 pF, 49 um square: with the saturated replicas' 4.4 pF it makes about
+* 9.2 pF of mirror gates, reference branches, small sinks and wiring on vbn in
 * the regulator.
 XCgate vbn 0 sky130_fd_pr__cap_mim_m3_1 W=49 L=49 MF=1 m=1
 
