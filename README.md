@@ -27,7 +27,7 @@ The four leaf cells are xschem schematics in `xschem/`, edited as schematics, wi
 | ldo_bias | beta multiplier (nfet ratio 8, res_high_po, pfet_01v8_lvt mirror) with a start-up injector; 2.5 uA unit current at tt on vbn |
 | ldo_filter | 2.2 MOhm of res_high_po in eight segments, 60 pF of cap_mim_m3_1 |
 | ldo_ea | input pair, degenerated lvt mirror with a cascode on its diode side, tail of five bias units, folding cascode, standing source and sink copied from one reference branch, a pull-down that is off at rest and whose current grows smoothly, through a pole near 300 kHz, as the cascode current falls below about a third of its rest value (about 2.9 uA at most at tt), start-up clamp released by a replica of the pair and by a timer of 130 us to 290 us, pull-up on fb; the two summing nodes, fold and mirror, are ports for the chopped mode |
-| ldo_pass | pfet_01v8 pass device of 3 mm at L = 0.3 um, 100 pF output MIM, 120 uA bleed, Miller Cc of 11 pF in series with a nulling resistance that follows the load: 4.3 kOhm of res_high_po with a triode pfet across it, whose gate is set by a replica of the pass device less a copy of the bleed (about 4.3 kOhm at no load, 0.71 kOhm at 1 mA, 0.27 kOhm at 5 mA at tt) |
+| ldo_pass | pfet_01v8 pass device of 3 mm at L = 0.3 um, 100 pF output MIM, 109 uA bleed, Miller Cc of 11 pF in series with a nulling resistance that follows the load: 4.3 kOhm of res_high_po with a triode pfet across it, whose gate is set by a replica of the pass device less a copy of the bleed (about 4.3 kOhm at no load, 0.71 kOhm at 1 mA, 0.27 kOhm at 5 mA at tt) |
 
 ## Results
 

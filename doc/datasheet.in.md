@@ -27,7 +27,7 @@ bohea-rail is a capacitor-less 1.2 V linear regulator on SKY130 for the VCO and 
 | ldo_bias | beta multiplier with a start-up injector; 2.5 uA units on vbn |
 | ldo_filter | 2.2 MOhm of res_high_po and 60 pF of MIM between vref and the pair |
 | ldo_ea | nfet input pair, degenerated lvt mirror, folded output branch to the pass gate, start-up clamp, pull-up on vsense |
-| ldo_pass | pfet pass device of 3 mm, Miller Cc with a nulling resistance that follows the load, 100 pF output MIM, 120 uA bleed |
+| ldo_pass | pfet pass device of 3 mm, Miller Cc with a nulling resistance that follows the load, 100 pF output MIM, 109 uA bleed |
 
 ## Pins
 
