@@ -18,7 +18,7 @@ XMtail tail_drain vbn 0 0 sky130_fd_pr__nfet_01v8 L=1 W=100 nf=1 ad=29 as=29 pd=
 Vtail tail_drain 0 0.5
 
 * bleed replica at 1.2 V
-XMbleed bleed_drain vbn 0 0 sky130_fd_pr__nfet_01v8 L=1 W=800 nf=1 ad=232 as=232 pd=1600.58 ps=1600.58
+XMbleed bleed_drain vbn 0 0 sky130_fd_pr__nfet_01v8 L=1 W=720 nf=1 ad=208.8 as=208.8 pd=1440.58 ps=1440.58
 + nrd=0.00036 nrs=0.00036 sa=0 sb=0 sd=0 mult=1 m=1
 Vbleed bleed_drain 0 1.2
 

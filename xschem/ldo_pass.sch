@@ -8,11 +8,12 @@ E {}
 T {Pass device and compensation} -200 -900 0 0 0.5 0.5 {}
 T {Mp, 600 x 5/0.3 = 3 mm: 5.1 mA at sf_cold with Vsg 1.21 V, gate 0.39 V.
 L 0.3 keeps the leakage at fs_hot, 126 uA at Vsg 0.5 V, under the bleed.} 250 -680 0 0 0.2 0.2 {}
-T {Mb, bleed 800/1 = 40 bias units, about 109 uA at tt: four units
-below 44 make room for the chopped mode's current. With 100 fF more
-on fold and mirror, 40 units keep 47.7 deg at no load with 20 pF
-(sf_cold), 38 units 46.5 deg. At fast_hot and no load Mp still
-carries it at Vsg 0.55 V, well below the gate's ceiling.} 250 -330 0 0 0.2 0.2 {}
+T {Mb, bleed 720/1 = 36 bias units, about 98 uA at tt: eight units
+below 44 pay for the chopped mode's 22 uA, so the quiescent current
+stays under 150 uA with the clock running. Each unit costs about
+0.56 deg at no load (sf_cold); 36 units keep 50.1 deg, and 47.1 deg
+with 20 pF. At fast_hot and no load Mp still carries it at Vsg
+about 0.55 V, well below the gate's ceiling.} 250 -330 0 0 0.2 0.2 {}
 T {Co, 55 x (30 x 30 um) MIM, about 100 pF} 800 -330 0 0 0.2 0.2 {}
 T {Cc, 74 x 74 um MIM, about 11 pF, in series with Rz,
 for 52 degrees at no load with 20 pF at vout} 1350 -680 0 0 0.2 0.2 {}
@@ -33,7 +34,7 @@ Mr's current less Mc's, into Md} 2650 -330 0 0 0.2 0.2 {}
 T {Mr, one unit of Mp (5/0.3), gate on gate: the pass current over
 400 to 550 (its Vsd is larger), 0.3 uA at no load at tt,
 counted in the quiescent current} 3350 -680 0 0 0.2 0.2 {}
-T {Mc, 2.73/1, the bleed Mb at 1/293, scaled with Mb: takes the
+T {Mc, 2.46/1, the bleed Mb at 1/293, scaled with Mb: takes the
 bleed's share of Mr's current and can sink 6 % (slow_cold) to 22 %
 more than Mr carries at no load, so Md is off there and Rz alone
 sets the zero} 4050 -330 0 0 0.2 0.2 {}
@@ -104,8 +105,8 @@ C {devices/lab_pin.sym} 120 -650 0 1 {name=l3 lab=vin}
 C {devices/lab_pin.sym} 180 -600 0 1 {name=l4 lab=vin}
 C {sky130_fd_pr/nfet_01v8.sym} 100 -250 0 0 {name=Mb
 L=1
-W=800
-nf=40
+W=720
+nf=36
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -226,7 +227,7 @@ C {devices/lab_pin.sym} 3220 -300 0 1 {name=l36 lab=sense}
 C {devices/lab_pin.sym} 3280 -250 0 1 {name=l37 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 3900 -250 0 0 {name=Mc
 L=1
-W=2.73
+W=2.46
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
