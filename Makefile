@@ -134,7 +134,8 @@ schematic-signoff: netlists
 CROSSING_BENCHES := bias_startup ea_noise accuracy loadstep psrr
 CROSSING_CORNERS := ss_cold_low fs_cold_low sf_cold_low ff_hot_low ff_cold_high ss_room_low sf_room_low \
 	ss_hot_low sf_hot_low ss_passives_low sf_passives_low ff_passives_high fs_passives_high
-CASES := dr1_dr5_headroom dr7_precharged_filter dr7_vin_dip dr8_bias_off dr9_vsense_open
+CASES := dr1_dr5_headroom dr7_precharged_filter dr7_vin_dip dr8_bias_off dr9_vsense_open \
+	cr3_clock_stopped_high cr3_clock_stopped_low cr3_clock_absent_start
 CASE_CORNERS := tt ss_cold_low sf_cold_low ff_passives_high
 
 CROSSING_RUNS := $(foreach bench,$(CROSSING_BENCHES),$(CROSSING_CORNERS:%=$(bench)@%)) \

@@ -15,8 +15,15 @@ Lsupply supply_wire vin 1n
 Vreference reference 0 {vref}
 Rreference reference vref 10k
 
+* Continuous mode
+* chop and chop_clk held low through a logic driver's 1 kOhm.
+Vchop chop_drive 0 dc 0
+Rchop chop_drive chop 1k
+Vchop_clock chop_clock_drive 0 dc 0
+Rchop_clock chop_clock_drive chop_clk 1k
+
 * regulator, vsense at the load
-xdut vin 0 vref vout vout bohea_rail
+xdut vin 0 vref vout vout chop chop_clk bohea_rail
 
 * load steps with 1 us edges
 Iload vout 0 pwl(0 0.5m 5u 0.5m 6u 5m 35u 5m 36u 0.5m)

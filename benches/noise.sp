@@ -15,8 +15,15 @@ Rsource source_mid vin 1
 Vreference reference 0 dc {vref} ac 1
 Rreference reference vref 10k
 
+* Continuous mode
+* chop and chop_clk held low through a logic driver's 1 kOhm.
+Vchop chop_drive 0 dc 0
+Rchop chop_drive chop 1k
+Vchop_clock chop_clock_drive 0 dc 0
+Rchop_clock chop_clock_drive chop_clk 1k
+
 * Regulator with vsense tied at the load
-xdut vin 0 vref vout vout bohea_rail
+xdut vin 0 vref vout vout chop chop_clk bohea_rail
 Iload vout 0 dc {iload}
 
 * Copy of the mirror resistor

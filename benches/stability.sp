@@ -5,7 +5,9 @@ Loop gain and phase margin by Tian's method
 .param iload=0
 .param cload=0
 .param pulldown_hold=0
+.param chopped=0
 .csparam hold = {pulldown_hold}
+.csparam chopped_mode = {chopped}
 
 * Supply through its source impedance
 * .op and .ac take the dc value; the 10 us edge is the start-up ramp.
@@ -17,9 +19,25 @@ Rsource source_mid vin 1
 Vreference reference 0 dc {vref}
 Rreference reference vref 10k
 
+* Mode pins
+* chop and chop_clk through a logic driver's 1 kOhm: low for the continuous
+* mode, and with chopped=1 chop high and chop_clk resting low, the chopped
+* mode held in phase one, where the loop is the continuous one with the
+* nulling path added (bohea-rail architecture, section Chopped mode).
+Vchop chop_drive 0 dc {chopped * vdd}
+Rchop chop_drive chop 1k
+Vchop_clock chop_clock_drive 0 dc 0
+Rchop_clock chop_clock_drive chop_clk 1k
+
+* Missing-clock timers
+* With no clock edge the detector puts the path to rest; the chopped runs hold
+* both timers at vin through 1 kOhm, and the continuous runs leave them free.
+Rhold_high vin xdut.xchop.timing_high_timer {1k + (1 - chopped) * 1e15}
+Rhold_low vin xdut.xchop.timing_low_timer {1k + (1 - chopped) * 1e15}
+
 * Regulator and loop probe
 * Break the loop at vsense, with the shunt current on the driving side, vout.
-xdut vin 0 vref vout vsense bohea_rail
+xdut vin 0 vref vout vsense chop chop_clk bohea_rail
 Vprobe vout vsense dc 0 ac 1
 Iprobe 0 vout dc 0 ac 0
 
@@ -49,7 +67,7 @@ xpulldown_resistor pulldown_top 0 0 sky130_fd_pr__res_high_po_0p35 l=5
 
 .control
 set num_threads=1
-save v(vin) v(vref) v(vout) v(xdut.xea.diode_source) v(xdut.xea.output_source) v(xdut.xea.pulldown_source) i(vresistor) i(vprobe) i(vpulldown_resistor)
+save v(vin) v(vref) v(vout) v(xdut.xchop.enable) v(xdut.xea.diode_source) v(xdut.xea.output_source) v(xdut.xea.pulldown_source) i(vresistor) i(vprobe) i(vpulldown_resistor)
 
 * Pull-down held at half its current
 * A sweep of the gate current raises the pull-down's current until the
@@ -58,7 +76,9 @@ save v(vin) v(vref) v(vout) v(xdut.xea.diode_source) v(xdut.xea.output_source) v
 * gate current is then set where it carries half of that.
 if hold > 0
   echo "stability: pull-down held at half its largest current"
-  dc igate_hold 0 15u 0.05u
+  * Steps of 0.2 uA: each point of this sweep needs gmin stepping once the
+  * loop lets go, and finer steps moved the half-current point by under 2 %.
+  dc igate_hold 0 15u 0.2u
   let pulldown_ohm = 0.1 / abs(i(vpulldown_resistor))
   let regulating = abs(v(vout) - v(vref)) lt 0.05
   let pulldown = regulating * v(xdut.xea.pulldown_source) / pulldown_ohm
@@ -95,6 +115,14 @@ end
 if abs(offset_mv) > 50
   echo "stability: error, output more than 50 mV from the reference"
   quit 1
+end
+if chopped_mode > 0
+  let enable_v = v(xdut.xchop.enable)
+  print enable_v
+  if enable_v < 0.5 * v(vin)
+    echo "stability: error, the chopped runs find the chopper-stabilising path at rest"
+    quit 1
+  end
 end
 
 * Voltage injection

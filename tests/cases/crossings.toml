@@ -7,7 +7,7 @@ kit = "sky130"
 no_liberty = "bohea-rail is an analog regulator with no logic, so it has no Liberty view"
 
 [library]
-cells = ["ldo_bias", "ldo_filter", "ldo_ea", "ldo_pass"]
+cells = ["ldo_bias", "ldo_filter", "ldo_ea", "ldo_pass", "ldo_chop"]
 schematic = "build/netlist/{cell}.spice"
 
 # Corners
@@ -158,3 +158,15 @@ deck = "tests/cases/dr8_bias_off.sp"
 [[bench]]
 name = "dr9_vsense_open"
 deck = "tests/cases/dr9_vsense_open.sp"
+
+[[bench]]
+name = "cr3_clock_stopped_high"
+deck = "tests/cases/cr3_clock_stopped_high.sp"
+
+[[bench]]
+name = "cr3_clock_stopped_low"
+deck = "tests/cases/cr3_clock_stopped_low.sp"
+
+[[bench]]
+name = "cr3_clock_absent_start"
+deck = "tests/cases/cr3_clock_absent_start.sp"

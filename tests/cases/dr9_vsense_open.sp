@@ -11,11 +11,18 @@ Lsupply supply_wire vin 1n
 Vreference reference 0 pwl(0 0 10u {vref})
 Rreference reference vref 10k
 
+* continuous mode
+* chop and chop_clk held low through a logic driver's 1 kOhm.
+Vchop chop_drive 0 dc 0
+Rchop chop_drive chop 1k
+Vchop_clock chop_clock_drive 0 dc 0
+Rchop_clock chop_clock_drive chop_clk 1k
+
 * regulator with vsense open
 * Only the weak pull-up on fb sets vsense, so the pass device must turn off
 * and vout fall towards 0 V, not rise to vin (Design review of the
 * architecture, finding DR9).
-xdut vin 0 vref vout vsense bohea_rail
+xdut vin 0 vref vout vsense chop chop_clk bohea_rail
 
 * copy of the mirror resistors
 * l=62 as in the amplifier; 0.1 V across it gives its resistance.

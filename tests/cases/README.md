@@ -18,5 +18,8 @@ Every case carries the benches' operating-point guard, which voids the run when 
 | dr7_vin_dip | DR7: vin dips to 1.3 V for 100 us after start-up, no load | overshoot_mv above the value at 1.5 ms, ref_f_peak_mv | overshoot_mv at most 120 |
 | dr8_bias_off | DR8: vbn held near vss from the bench through 100 Ohm | vbn_mv, tail_ua, offset_mv | the run is voided by the guard (ngspice exits 1) |
 | dr9_vsense_open | DR9: vsense open on a 10 us input ramp, no load | vout_end_mv and vsense_end_mv at 1 ms, vout_peak_mv | vout_end_mv under 100: vout falls towards 0 V, not to vin |
+| cr3_clock_stopped_high | CR3: chop high, chop_clk running at 610 kHz from 4 us, then stopped high near 100 us, 5 mA | rest_after_stop_us (enable's last fall after the stop), continuous_difference_mv (vout at 170 us to 180 us less the continuous operating point), final_enable | rest_after_stop_us at most 12, final_enable near 0 V |
+| cr3_clock_stopped_low | CR3: as above, stopped low | the same | the same |
+| cr3_clock_absent_start | CR3: chop high and chop_clk low from the start of a 10 us input ramp, no load, to 1.5 ms | enable_peak_mv, vout_error_mv at 1.45 ms to 1.5 ms, tail_ua | enable_peak_mv well under a gate threshold (300 mV), vout_error_mv within 15 |
 
 dr7_vin_dip at ss_cold_low, sf_cold_low and ff_passives_high misses now and stays in as a listed miss in `signoff/pending`. dr7_precharged_filter is also a row of the sign-off, as the startup bench with precharge = 1.
