@@ -42,8 +42,8 @@ Each result below comes from the sign-off of the schematics alone (``make schema
    * - DR6
      - The phase margin at no load left out the pass gate capacitance and the mirror pole.
      - blocks phase_margin at 0 mA
-     - Miller Cc of 11 pF with Rz of 4.3 kOhm at no load (RV1), bleed of 120 uA at tt.
-     - stability, core extracted: 54.6 to 58.9 degrees at 0 mA, worst at sf_cold. iq 146.4 uA at tt. Met.
+     - Miller Cc of 11 pF with Rz of 4.3 kOhm at no load (RV1), bleed of 98 uA at tt, cut from 120 uA to pay for the chopped mode (note "Bleed for the chopped mode").
+     - stability, core extracted: 49.6 to 69.7 degrees at 0 mA, worst at sf_cold. iq 124.5 uA at tt, 146.3 uA with the chopped mode running. Met.
    * - DR7
      - With the filter already charged, the output follows vin to 1.5 to 1.65 V during start-up.
      - blocks startup_overshoot in those cases
@@ -148,7 +148,7 @@ Each result below comes from the sign-off of the schematics alone (``make schema
      - A sink sized for the cold corner puts Iq at 147.7 uA before the cascode bias and reference branch.
      - costs margin
      - Standing current of 2.5 uA; the reference branches and the cascode bias run at 1.25 uA each.
-     - iq: 146.2 uA at tt. Met, 1.2 uA over the 145 uA design target.
+     - iq: 124.5 uA at tt with the bleed cut for the chopped mode, 146.3 uA with the chopped mode running. Met.
    * - FR3
      - vbn's ripple, copied into the sink and the standing source, puts a supply current on the gate.
      - blocks model_psrr, costs margin on psrr
@@ -163,7 +163,7 @@ Each result below comes from the sign-off of the schematics alone (``make schema
      - The gain margin is 3.0 to 5.4 dB at 1 and 5 mA with the core extracted: above Rz's zero the loop gain stays near 0 dB up to the phase crossover at 8 to 14 MHz.
      - costs margin, hazard in the CDR's jitter band
      - Rz follows the load. A triode pfet_01v8 Mt lies across the fixed 4.3 kOhm Rz, and its gate comes from a diode fed by a replica of the pass device less a copy of the bleed, so Mt is off at no load and its conductance grows with the load's gm. Rz is about 4.3 kOhm at 0 mA, 0.71 kOhm at 1 mA and 0.27 kOhm at 5 mA at tt. Cz is removed (note "Gain margin at load").
-     - Rows gain_margin and gain_margin_load_capacitance, signoff run signoff/bohea_rail.toml with the core extracted: 10.8 to 13.9 dB over 0, 1 and 5 mA at every corner, worst 10.78 dB at fast_hot and 0 mA, and 10.99 dB with 20 pF (tt, 1 mA). phase_margin 54.6 degrees worst (sf_cold, 0 mA), 51.6 with 20 pF. psrr 41.90 dB worst. Met.
+     - Rows gain_margin and gain_margin_load_capacitance, signoff run signoff/bohea_rail.toml with the core extracted: 10.9 to 13.8 dB over 0, 1 and 5 mA at every corner, worst 11.0 dB at tt and 1 mA, and 10.9 dB with 20 pF (tt, 1 mA). phase_margin 49.6 degrees worst (sf_cold, 0 mA), 46.7 with 20 pF, after the bleed's cut for the chopped mode. psrr 41.84 dB worst. Met.
    * - RV2
      - The switched pull-down limit-cycles at about 1.5 MHz after the start-up clamp releases, 80 to 100 mV peak-to-peak.
      - hazard to the VCO
@@ -178,17 +178,17 @@ Each result below comes from the sign-off of the schematics alone (``make schema
      - The auxiliary pair's input chopper is a switched-capacitor resistor that adds Rf/Rsc of the filter's noise power, which a held-phase .noise cannot see.
      - costs margin
      - Rsc of at least 3 Rf, chopping near 610 kHz, and the noise estimate adds Rf/Rsc times the filter resistor's contribution.
-     - Open: ldo_chop and the chopped_noise bench come with the chopped mode. The row ea_flicker_corner_chopped is listed in signoff/pending.
+     - ldo_chop's auxiliary gates switch about 110 fF each (chopped_output_noise at tt, read from the devices' capacitances), so Rsc is 7.4 MOhm, 3.4 times Rf. chopped_output_noise, an estimate from .noise with the choppers held, core extracted: 12.5 uVrms at tt against 12.3 uVrms in the continuous mode. ea_flicker_corner_chopped, the same estimate on the amplifier alone: 0.51 to 0.90 kHz over the five corners, worst at slow_cold. Met.
    * - CR2
      - Cc, Rz or Cz alone cannot reach a 10 dB gain margin without losing phase margin at no load or PSRR.
      - blocks phase_margin or psrr on every passive route
      - The zero follows the load (RV1); Cc stays 11 pF and Rz 4.3 kOhm at no load.
-     - As RV1: 10.78 dB worst, phase margin 54.6 degrees worst (51.6 with 20 pF), psrr 41.90 dB worst. Met.
+     - As RV1: 11.0 dB worst, phase margin 49.6 degrees worst (46.7 with 20 pF), psrr 41.84 dB worst. Met.
    * - CR3
      - With chop high and chop_clk stopped, the unchopped auxiliary pair puts 23 to 60 uV of output noise on vout.
      - blocks output_noise in that state
      - A missing-clock detector in ldo_chop returns it to rest.
-     - Open: comes with ldo_chop, with the cases of the clock stopped high, stopped low and absent at start-up.
+     - cr3_clock_stopped_high, cr3_clock_stopped_low and cr3_clock_absent_start (make crossings, schematic): at tt, ss_cold_low, sf_cold_low and ff_passives_high the path rests 5.5 us to 7.1 us after the clock stops high or low, and vout is then within 2.4 mV of the continuous operating point; with chop high and no clock, enable peaks at 76 mV at most during start-up and vout ends within 2.4 mV of vref. Met.
    * - CR4
      - A pull-down with hysteresis shifts vout by about 40 mV and takes PSRR to 16.8 dB; a smooth one multiplies the loop gain by 1 + k while it conducts.
      - costs margin
@@ -198,4 +198,4 @@ Each result below comes from the sign-off of the schematics alone (``make schema
      - Clocked transients for the chopped mode's accuracy over mismatch take about 37 minutes of CI.
      - blocks the CI time aim
      - Each sample's chopped error is the mean of two held-phase operating points; one clocked transient per corner gives ripple, injection shift and mode change.
-     - Open: comes with the chopped mode.
+     - One clocked transient of the whole regulator at tt (chopped_clocked, chopped_mode_change) gives the output error, ripple, injection shift, supply current and mode changes. Open: the held-phase accuracy over mismatch and the clocked mismatch set are not built yet, and the clocked transient runs at tt only (signoff/pending items chopped_accuracy and chopped_corners).

@@ -3,64 +3,97 @@
 bohea-rail is a capacitor-less 1.2 V linear regulator on SKY130 for the VCO and charge pump of a clock-and-data-recovery PLL. It takes 1.6 V to 1.98 V, delivers 0 to 5 mA from -40 C to 125 C, and keeps its integrated output noise from 100 Hz to 100 kHz low. Its error amplifier is a single stage with a long-channel nfet_01v8 input pair (200/10 per side, 2000 um^2) in unity-gain feedback at 1.2 V, so no divider multiplies the pair's flicker noise. The reference is filtered by an RC of about 2 MOhm and 60 pF before it reaches the pair.
 
 ```
- vin ──┬──────────────────┬──────────────────────────┬──────────────
-       │                  │                          │
-  ┌────┴─────┐  vbn  ┌────┴──────┐   gate      ┌─────┴──────┐
-  │ ldo_bias ├──────►│  ldo_ea   ├────────────►│  ldo_pass  ├──┬── vout ──► load
-  │ beta mult│       │ nfet pair │             │ pfet pass  │  │
-  │ start-up ├──────►│ lvt load  │             │ Cc+Rz(load)│  │
-  │          │       │ folded out│             │ 100 pF     │  │
-  └────┬─────┘  vbn  └─┬───────┬─┘             │ bleed      │  │
-       │        ref_f  │       │ fb            └─────┬──────┘  │
- vref ─┼──►┌────────────┴┐      └──── vsense ◄────────┼─────────┘ (tied at the load)
-       │   │ ldo_filter  │                           │
-       │   │ R + 60 pF   │                           │
- vss ──┴───┴─────────────┴───────────────────────────┴──────────────
+ vin ──┬──────────────────┬───────────────────────────┬─────────────
+       │                  │                           │
+  ┌────┴─────┐  vbn  ┌────┴──────┐   gate       ┌─────┴──────┐
+  │ ldo_bias ├──┬───►│  ldo_ea   ├─────────────►│  ldo_pass  ├──┬── vout ──► load
+  │ beta mult│  │    │ nfet pair │              │ pfet pass  │  │
+  │ start-up │  │    │ lvt load  │              │ Cc+Rz(load)│  │
+  └────┬─────┘  │    │ folded out│              │ 100 pF     │  │
+       │        │    └─┬───┬───┬─┘              │ bleed      │  │
+       │        │ ref_f│   │   └─ fb ◄─ vsense ─└─────┬──────┘  │
+       │        │      │   │ fold, mirror             │  (vsense tied at the load)
+       │        │  ┌───┴───┴────┐                     │
+       │        └─►│  ldo_chop  │◄── chop, chop_clk   │
+       │           │ chopped    │◄── fb               │
+       │           │ auxiliary  │                     │
+       │           └───┬────────┘                     │
+ vref ─┼──►┌───────────┴┐                             │
+       │   │ ldo_filter │ ref_f                       │
+       │   │ R + 60 pF  │                             │
+ vss ──┴───┴────────────┴─────────────────────────────┴─────────────
 ```
 
 The pair's difference current reaches the pass gate through a folded output branch. The ref device's drain is the folding node, and a pfet cascode carries the mirror's output current less the ref device's, plus a standing current of about 2.5 uA, down to gate, where a degenerated sink loads it. The gate can therefore swing far below the pair's tail while the input devices stay saturated, which the pass device needs at 1.6 V and -40 C. In exploratory operating points of the schematic through `signoff sim`, the folding node sits 0.32 V (sf_cold) to 0.59 V (fs_hot, 5 mA) below vin, and with fb held 50 mV from ref the gate reaches 0 V and comes within 0.25 V of vin at every corner.
 
-The four leaf cells are xschem schematics in `xschem/`, edited as schematics, with the reason for each size in a text beside its device. The top level, `spice/bohea_rail.spice`, is a hand-written SPICE subcircuit that joins them and carries estimated wire loads on the nets between blocks. ldo_ea and ldo_bias are drawn in Magic by the scripts in `layout/`, from the kit's device generators; the guide Layout of the core, in doc/, shows both and gives their floor plans and areas (27,125 um^2 and 2,158 um^2).
+A chopper-stabilising path beside the pair, ldo_chop, moves the amplifier's 1/f corner below 1 kHz in the chopped mode. A small auxiliary nfet pair between an input and an output chopper senses the same error, ref_f less fb; its demodulated current is integrated, filtered and fed to a nulling transconductor that adds a correcting current at the amplifier's summing nodes, fold and mirror. Below the nulling path's crossover, about 14 kHz at tt, the auxiliary pair sets the loop's error, and its 1/f noise and offset sit at the chopping frequency; above it the large pair works alone. The large pair itself is never chopped, since its 5 pF of gate capacitance, switched, would load and add to the reference filter's noise.
+
+| mode | chop | chop_clk | what runs |
+|---|---|---|---|
+| continuous | low | any | the regulator alone; ldo_chop rests: its tail, second stage and sinks are off, its integrator is held at its rest level and its choppers are parked in phase one |
+| chopped | high | 0.5 MHz to 1.2 MHz, 610 kHz nominal, 1.8 V | the chopper-stabilising path runs beside the pair |
+| chopped, clock lost | high | stopped high or low, or absent | a missing-clock detector returns ldo_chop to rest within 4 us to 10 us of the last edge, so the regulator is the continuous one |
+
+Every locked row is judged in the continuous mode, with the core extracted. The chopped mode's rows run at tt, and its amplifier 1/f corner at the five corners.
+
+The five leaf cells are xschem schematics in `xschem/`, edited as schematics, with the reason for each size in a text beside its device. The top level, `spice/bohea_rail.spice`, is a hand-written SPICE subcircuit that joins them and carries estimated wire loads on the nets between blocks. ldo_ea and ldo_bias are drawn in Magic by the scripts in `layout/`, from the kit's device generators; the guide Layout of the core, in doc/, shows both and gives their floor plans and areas (27,125 um^2 and 2,158 um^2).
 
 | cell | what it holds |
 |---|---|
 | ldo_bias | beta multiplier (nfet ratio 8, res_high_po, pfet_01v8_lvt mirror) with a start-up injector; 2.5 uA unit current at tt on vbn |
 | ldo_filter | 2.2 MOhm of res_high_po in eight segments, 60 pF of cap_mim_m3_1 |
 | ldo_ea | input pair, degenerated lvt mirror with a cascode on its diode side, tail of five bias units, folding cascode, standing source and sink copied from one reference branch, a pull-down that is off at rest and whose current grows smoothly, through a pole near 300 kHz, as the cascode current falls below about a third of its rest value (about 2.9 uA at most at tt), start-up clamp released by a replica of the pair and by a timer of 130 us to 290 us, pull-up on fb; the two summing nodes, fold and mirror, are ports for the chopped mode |
-| ldo_pass | pfet_01v8 pass device of 3 mm at L = 0.3 um, 100 pF output MIM, 109 uA bleed, Miller Cc of 11 pF in series with a nulling resistance that follows the load: 4.3 kOhm of res_high_po with a triode pfet across it, whose gate is set by a replica of the pass device less a copy of the bleed (about 4.3 kOhm at no load, 0.71 kOhm at 1 mA, 0.27 kOhm at 5 mA at tt) |
+| ldo_chop | input chopper of pfet switches with dummies, auxiliary nfet pair (24/1 per side, about 115 fF per gate) on a 20 uA tail, output chopper of transmission gates, both choppers make-before-break; integrator of a degenerated lvt load, a second stage and 40 pF of Miller capacitance, a two-pole filter and a degenerated nulling pair into fold and mirror; chopper phases and a missing-clock detector made from chop_clk by transistor gates on a filtered copy of vin. It is a schematic only |
+| ldo_pass | pfet_01v8 pass device of 3 mm at L = 0.3 um, 100 pF output MIM, 98 uA bleed, Miller Cc of 11 pF in series with a nulling resistance that follows the load: 4.3 kOhm of res_high_po with a triode pfet across it, whose gate is set by a replica of the pass device less a copy of the bleed (about 4.3 kOhm at no load, 0.71 kOhm at 1 mA, 0.27 kOhm at 5 mA at tt) |
 
 ## Results
 
-All figures come from one `signoff run signoff/bohea_rail.toml` with ldo_ea and ldo_bias extracted from their layouts (capacitance only) and ldo_filter and ldo_pass as schematics, over the five corners tt (1.8 V, 27 C), slow_cold (ss, 1.6 V, -40 C, high passives), fast_hot (ff, 1.98 V, 125 C, low passives), sf_cold (sf, 1.6 V, -40 C, high passives) and fs_hot (fs, 1.98 V, 125 C, low passives). Accuracy is the 3-sigma bound of 40 mismatch samples at each corner. The same rows on the schematic alone (`make schematic-signoff`) stand beside these in the guide Layout of the core, in doc/.
+All figures come from one `signoff run signoff/bohea_rail.toml` with ldo_ea and ldo_bias extracted from their layouts (capacitance only) and ldo_filter, ldo_pass and ldo_chop as schematics, over the five corners tt (1.8 V, 27 C), slow_cold (ss, 1.6 V, -40 C, high passives), fast_hot (ff, 1.98 V, 125 C, low passives), sf_cold (sf, 1.6 V, -40 C, high passives) and fs_hot (fs, 1.98 V, 125 C, low passives). signoff marks the rows "on the schematic" since three cells stay schematics. Accuracy is the 3-sigma bound of 40 mismatch samples at each corner. The rows in the continuous mode on the schematic alone (`make schematic-signoff`) stand beside these in the guide Layout of the core, in doc/.
+
+Continuous mode (chop low), where every locked row is judged:
 
 | row | limit | worst, extracted core | where | status |
 |---|---|---|---|---|
 | integrated output noise, 100 Hz to 100 kHz, 5 mA | at most 30 uVrms (15 stretch) | 14.6 uVrms | fast_hot | met, stretch met |
-| PSRR at 10 kHz, 5 mA | at least 40 dB (46 stretch) | 41.90 dB | slow_cold | met (44.1 dB at tt), stretch missed |
-| phase margin at 0, 1, 5 mA | at least 45 deg | 54.6 deg | sf_cold, 0 mA | met |
-| phase margin with 20 pF at vout | at least 45 deg | 51.6 deg | sf_cold, 0 mA | met |
-| gain margin at 0, 1, 5 mA, every -180 deg crossing (own row) | at least 6 dB | 10.8 dB | fast_hot, 0 mA | met |
-| gain margin with 20 pF at vout (own row) | at least 6 dB | 11.0 dB | tt, 1 mA | met |
-| gain margin with the pull-down held at half its current (own rows) | at least 6 dB | 11.3 dB | tt, 0 mA | met |
-| load step 0.5 to 5 mA, 1 us edges | at most 120 mV | 55.7 mV | slow_cold | met |
-| load step with 20 pF at vout | at most 120 mV | 55.9 mV | slow_cold | met |
+| PSRR at 10 kHz, 5 mA | at least 40 dB (46 stretch) | 41.84 dB | slow_cold | met (43.9 dB at tt), stretch missed |
+| phase margin at 0, 1, 5 mA | at least 45 deg | 49.6 deg | sf_cold, 0 mA | met |
+| phase margin with 20 pF at vout | at least 45 deg | 46.7 deg | sf_cold, 0 mA | met |
+| gain margin at 0, 1, 5 mA, every -180 deg crossing (own row) | at least 6 dB | 11.0 dB | tt, 1 mA | met |
+| gain margin with 20 pF at vout (own row) | at least 6 dB | 10.9 dB | tt, 1 mA | met |
+| gain margin with the pull-down held at half its current (own rows) | at least 6 dB | 11.5 dB | tt, 0 mA | met |
+| load step 0.5 to 5 mA, 1 us edges | at most 120 mV | 56.9 mV | slow_cold | met |
+| load step with 20 pF at vout | at most 120 mV | 57.1 mV | slow_cold | met |
 | ringing from 10 us after each load edge, 1 us windows (own rows, also with 20 pF) | at most 2 mV | 0.000008 mV | tt | met |
-| output error at 0 mA, 3 sigma | within 15 mV | 4.9 mV | sf_cold | met |
-| output error at 5 mA, 3 sigma | within 15 mV | -5.1 mV | fs_hot | met |
-| quiescent current, 1.8 V, no load | at most 150 uA | 146.4 uA | tt | met |
+| output error at 0 mA, 3 sigma | within 15 mV | 4.95 mV | sf_cold | met |
+| output error at 5 mA, 3 sigma | within 15 mV | 4.70 mV | sf_cold | met |
+| quiescent current, 1.8 V, no load | at most 150 uA | 124.5 uA | tt | met |
 | amplifier 1/f corner | at most 10 kHz | 6.3 kHz | fast_hot | met |
 | amplifier load gm over pair gm, noise-weighted | under 0.333 | 0.265 | slow_cold | met |
 | bias start-up on a 10 us ramp | at most 20 us | 8.8 us | sf_cold | met |
-| output start-up on a 10 us ramp | at most 2000 us | 742 us | sf_cold | met |
+| output start-up on a 10 us ramp | at most 2000 us | 743 us | sf_cold | met |
 | start-up overshoot | at most 120 mV | 0.001 mV | fast_hot | met |
-| start-up overshoot with the filter already charged (own row) | at most 120 mV | 75.5 mV | sf_cold | met |
+| start-up overshoot with the filter already charged (own row) | at most 120 mV | 0.001 mV | fast_hot | met |
 | ringing from 10 us after the clamp's release, 1 us windows (own rows, also precharged) | at most 2 mV | 0.006 mV | fast_hot | met |
-| regulation at 0 and 5 mA | at most 15 mV | 2.7 mV | fs_hot | met (1.3 mV at tt) |
+| regulation at 0 and 5 mA | at most 15 mV | 2.5 mV | sf_cold | met (1.3 mV at tt) |
 | noise integrator against kT/C | within 5 % | -0.006 % | every corner | met |
 | model PSRR less the transistors', 10 kHz, 5 mA | within 2 dB | 0.33 dB | sf_cold | met (model) |
 | model PSRR, 10 kHz, 5 mA | at least 40 dB (own row) | 42.08 dB | slow_cold | met (model) |
 
-The two model rows come from the Verilog-A model in the same run: the command bench model_psrr simulates the four blocks alone at each corner, fits the model's parameters to them and runs the model beside the transistor psrr deck. The planted fault fourfold_compensation_capacitor (Cc placed as four units) fails both psrr (30.2 dB) and the model's own row (30.6 dB), so the model follows the blocks. The run ends SIGNOFF OPEN: its one failing row is the chopped mode's 1/f corner, whose cell is not built yet and which signoff/pending lists.
+Chopped mode (chop high, chop_clk at 610 kHz). ngspice has no periodic noise analysis, so the two noise rows are estimates from .noise with the choppers held in one phase; the 1/f of the devices inside the choppers is folded around the odd harmonics of the chopping frequency by scripts/chopped_noise.tcl. The stability rows hold the choppers with the nulling path in the loop; the others come from clocked transients of the whole regulator.
+
+| row | limit | figure, extracted core | where | status |
+|---|---|---|---|---|
+| amplifier 1/f corner, chopped (estimate) | at most 1 kHz | 0.90 kHz | slow_cold (0.57 kHz at tt) | met at the five corners |
+| integrated output noise, 5 mA (estimate, own row) | at most 30 uVrms | 12.5 uVrms | tt only | met |
+| phase margin at 0, 1, 5 mA (own row) | at least 45 deg | 51.5 deg | tt, 0 mA | met |
+| gain margin at 0, 1, 5 mA (own row) | at least 6 dB | 11.1 dB | tt, 1 mA | met |
+| output less vref, 5 mA, clock running (own row) | within 15 mV | 1.26 mV | tt only | met |
+| ripple at vout, 20 periods less the trend (own row) | at most 20 uV | 51.9 uV | tt only | missed, in signoff/pending |
+| shift from the switches' charge injection (own row) | at most 1 mV | 1.04 mV | tt only | missed, in signoff/pending |
+| quiescent current, no load, clock running | at most 150 uA | 146.3 uA | tt | met |
+| vout excursion when chop toggles and the clock stops and restarts, 5 mA (own row) | at most 120 mV | 7.6 mV | tt only | met |
+
+The two model rows come from the Verilog-A model in the same run: the command bench model_psrr simulates the four blocks of the continuous regulator alone at each corner, fits the model's parameters to them and runs the model beside the transistor psrr deck, where ldo_chop rests. The model covers the continuous mode only. The planted fault fourfold_compensation_capacitor (Cc placed as four units) fails both psrr and the model's own row, so the model follows the blocks. The run ends SIGNOFF OPEN: its two failing rows, the chopped mode's ripple and injection shift, are listed in signoff/pending with their causes.
 
 The drawn cells are signed off alone too, each at tt, slow_cold and fast_hot on its extracted netlist:
 
@@ -83,6 +116,8 @@ The datasheet, `doc/datasheet.md`, gives every figure over the five corners with
 | vref | 1.2 V from the bandgap; the benches drive it through 10 kOhm |
 | vout | 1.2 V, 0 to 5 mA, 100 pF on chip; at most 20 pF more at the load |
 | vsense | tie to vout at the load; left open, it turns the pass device off |
+| chop | logic input, 0 V or 1.8 V: high selects the chopped mode |
+| chop_clk | logic input, 0 V or 1.8 V, 50 % duty, 0.5 MHz to 1.2 MHz (610 kHz nominal, the transceiver's 156.25 MHz reference over 256); tie low when unused |
 | vss | 0 V |
 
 ## Use

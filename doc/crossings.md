@@ -50,6 +50,8 @@ The supply rejection holds at every crossing, 42.2 dB or more, including ss and 
 
 ## Design-review cases
 
+The tables above and the first table below come from `make crossings` before ldo_chop went into the regulator, and have not been run again since; the chopped-mode cases below come from runs of those three cases alone, with ldo_chop in place (`signoff sim tests/cases/crossings.toml CASE --corner CORNER`).
+
 | case | tt | ss_cold_low | sf_cold_low | ff_passives_high | holds when |
 |---|---|---|---|---|---|
 | dr1_dr5_headroom, fb device Vds | 596 mV | 273 mV | 186 mV | 908 mV | at least 180 mV |
@@ -61,3 +63,16 @@ The supply rejection holds at every crossing, 42.2 dB or more, including ss and 
 | dr9_vsense_open, vout at 1 ms | 0.0004 mV | 0.0003 mV | 0.0003 mV | 0.022 mV | under 100 mV |
 
 The dr8_bias_off case holds when signoff reports the run as failed, which `make crossings` prints as "did not run to the end". The precharged case is also the row startup_overshoot_precharged of the sign-off at the five corners. The input dip misses at the cold corners and at ff with high passives (note "Input dip at the cold corners") and is listed in `signoff/pending` under the key vin_dip.
+
+### Chopped mode's clock loss
+
+| case | tt | ss_cold_low | sf_cold_low | ff_passives_high | holds when |
+|---|---|---|---|---|---|
+| cr3_clock_stopped_high, rest after the stop | 5.9 us | 6.6 us | 5.5 us | 7.1 us | at most 12 us |
+| cr3_clock_stopped_high, vout less the continuous point | -0.18 mV | 0.33 mV | 0.53 mV | -2.35 mV | a few mV, the reference filter still settling |
+| cr3_clock_stopped_low, rest after the stop | 5.8 us | 6.6 us | 5.5 us | 7.1 us | at most 12 us |
+| cr3_clock_stopped_low, vout less the continuous point | -0.20 mV | 0.33 mV | 0.53 mV | -2.30 mV | a few mV |
+| cr3_clock_absent_start, enable's peak | 61 mV | 76 mV | 53 mV | 47 mV | well under a gate threshold |
+| cr3_clock_absent_start, vout less vref at 1.5 ms | 1.3 mV | 2.1 mV | 2.4 mV | 1.2 mV | within 15 mV |
+
+In every case the chopper-stabilising path rests once the clock is gone, and never starts without a clock (Design review of the architecture, finding CR3).

@@ -7,19 +7,25 @@ bohea-rail is a capacitor-less 1.2 V linear regulator on SKY130 for the VCO and 
 ## Block diagram
 
 ```
- vin ──┬──────────────────┬──────────────────────────┬──────────────
-       │                  │                          │
-  ┌────┴─────┐  vbn  ┌────┴──────┐   gate      ┌─────┴──────┐
-  │ ldo_bias ├──────►│  ldo_ea   ├────────────►│  ldo_pass  ├──┬── vout ──► load
-  │ beta mult│       │ nfet pair │             │ pfet pass  │  │
-  │ start-up ├──────►│ lvt load  │             │ Cc+Rz(load)│  │
-  │          │       │ folded out│             │ 100 pF     │  │
-  └────┬─────┘  vbn  └─┬───────┬─┘             │ bleed      │  │
-       │        ref_f  │       │ fb            └─────┬──────┘  │
- vref ─┼──►┌────────────┴┐      └──── vsense ◄────────┼─────────┘ (tied at the load)
-       │   │ ldo_filter  │                           │
-       │   │ R + 60 pF   │                           │
- vss ──┴───┴─────────────┴───────────────────────────┴──────────────
+ vin ──┬──────────────────┬───────────────────────────┬─────────────
+       │                  │                           │
+  ┌────┴─────┐  vbn  ┌────┴──────┐   gate       ┌─────┴──────┐
+  │ ldo_bias ├──┬───►│  ldo_ea   ├─────────────►│  ldo_pass  ├──┬── vout ──► load
+  │ beta mult│  │    │ nfet pair │              │ pfet pass  │  │
+  │ start-up │  │    │ lvt load  │              │ Cc+Rz(load)│  │
+  └────┬─────┘  │    │ folded out│              │ 100 pF     │  │
+       │        │    └─┬───┬───┬─┘              │ bleed      │  │
+       │        │ ref_f│   │   └─ fb ◄─ vsense ─└─────┬──────┘  │
+       │        │      │   │ fold, mirror             │  (vsense tied at the load)
+       │        │  ┌───┴───┴────┐                     │
+       │        └─►│  ldo_chop  │◄── chop, chop_clk   │
+       │           │ chopped    │◄── fb               │
+       │           │ auxiliary  │                     │
+       │           └───┬────────┘                     │
+ vref ─┼──►┌───────────┴┐                             │
+       │   │ ldo_filter │ ref_f                       │
+       │   │ R + 60 pF  │                             │
+ vss ──┴───┴────────────┴─────────────────────────────┴─────────────
 ```
 
 | block | what it does |
@@ -27,7 +33,8 @@ bohea-rail is a capacitor-less 1.2 V linear regulator on SKY130 for the VCO and 
 | ldo_bias | beta multiplier with a start-up injector; 2.5 uA units on vbn |
 | ldo_filter | 2.2 MOhm of res_high_po and 60 pF of MIM between vref and the pair |
 | ldo_ea | nfet input pair, degenerated lvt mirror, folded output branch to the pass gate, start-up clamp, pull-up on vsense |
-| ldo_pass | pfet pass device of 3 mm, Miller Cc with a nulling resistance that follows the load, 100 pF output MIM, 109 uA bleed |
+| ldo_pass | pfet pass device of 3 mm, Miller Cc with a nulling resistance that follows the load, 100 pF output MIM, 98 uA bleed |
+| ldo_chop | chopper-stabilising path for the chopped mode: a chopped auxiliary pair, an integrator and a nulling transconductor into the amplifier's summing nodes; chopper phases and a missing-clock detector made from chop_clk |
 
 ## Pins
 
@@ -38,6 +45,8 @@ bohea-rail is a capacitor-less 1.2 V linear regulator on SKY130 for the VCO and 
 | vref | input | 1.2 V from the bandgap, through at most 10 kOhm |
 | vout | output | the VCO and charge pump; 1.2 V, 0 to 5 mA |
 | vsense | input | vout, at the load |
+| chop | input | logic, 0 V or 1.8 V: high selects the chopped mode |
+| chop_clk | input | logic, 0 V or 1.8 V, 50 % duty, 0.5 MHz to 1.2 MHz (610 kHz nominal); low when unused |
 
 ## Operating conditions
 
@@ -88,6 +97,22 @@ Accuracy figures are the 3-sigma bounds of 40 mismatch samples at each corner; t
 @row ea_flicker_corner | amplifier 1/f corner | amplifier alone, gate held at its 5 mA level | extracted, run E
 @row ea_gm_ratio | amplifier load gm over pair gm | noise-weighted | extracted, run E
 
+### Chopped mode
+
+With chop high and chop_clk running, ldo_chop runs beside the amplifier. Its rows come from the same run, with ldo_ea and ldo_bias extracted and ldo_chop as a schematic; all but the 1/f corner are at tt only. ngspice has no periodic noise analysis, so both noise rows are estimates from .noise with the choppers held in one phase, the 1/f of the devices inside the choppers folded around the odd harmonics of 610 kHz.
+
+| parameter | conditions | min | typ | max | unit | source |
+|---|---|---|---|---|---|---|
+@row ea_flicker_corner_chopped | amplifier 1/f corner, chopped | amplifier alone, gate held at its 5 mA level, estimate | extracted core, run E
+@row chopped_output_noise | integrated output noise, chopped | 100 Hz to 100 kHz, 5 mA, estimate | extracted core, run E
+@row chopped_phase_margin iload=0.0 | phase margin, chopped | no load, choppers held | extracted core, run E
+@row chopped_gain_margin iload=0.0 | gain margin, chopped | no load, choppers held | extracted core, run E
+@row chopped_output_error | output less vref, chopped | 5 mA, clock running, no mismatch | extracted core, run E
+@row chopped_ripple | ripple at vout | 5 mA, 610 kHz clock, 20 periods less the trend | extracted core, run E
+@row chopped_injection_shift | shift from charge injection | 5 mA, clocked against held phases | extracted core, run E
+@row chopped_quiescent_current | input current, chopped | no load, clock running, bleed included | extracted core, run E
+@row chopped_mode_change | vout excursion at a mode change | chop toggled, clock stopped and restarted, 5 mA | extracted core, run E
+
 The long sweeps on the model (PSRR and noise from 10 Hz to 10 MHz, vin ripple in the time domain, load-step trains) are in the guide Model sweeps, with their own runs.
 
 ## Typical curves
@@ -116,7 +141,8 @@ Layouts of the drawn cells, from `make layout-pictures`:
 - **vsense.** Tie vsense to vout at the load, with its own wire, so the loop regulates where the current is drawn. Left open, a pull-up of about 0.2 uA on vsense turns the pass device off: in the case dr9_vsense_open of `make crossings` (schematic) vout is under 0.1 mV at 1 ms, after a peak of up to 348 mV during the input ramp, before the bias runs.
 - **Load capacitance.** vout carries 100 pF on chip. You may add up to 20 pF at the load: the phase margin and the load step above are also signed off with 20 pF. Do not add a large capacitor outside: the loop is compensated for its own output capacitance.
 - **Reference.** Drive vref from a 1.2 V source of at most 10 kOhm. The filter's 2 MOhm sets a time constant of about 130 us, so vout follows a step of vref slowly; start-up takes up to 0.75 ms.
-- **Supply.** The input current at no load, 146 uA at tt (run E), is mostly the bleed, 120 uA at tt in model_psrr's pass block run; the bias and the amplifier draw the other 26 uA.
+- **Supply.** The input current at no load is mostly the bleed, 98 uA at tt; the bias and the amplifier draw about 26 uA, and ldo_chop about 22 uA more while the chopped mode runs. The table above gives both modes' figures.
+- **Chopped mode.** Drive chop and chop_clk from 1.8 V logic. chop_clk may start and stop at any time: ldo_chop returns to rest within 4 us to 10 us of the last clock edge, and starts again on the next edges, so you never get the chopped mode without its clock. Tie both low if you do not use the chopped mode; the regulator is then exactly the continuous one.
 
 ## Unmet and open items
 

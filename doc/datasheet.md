@@ -7,19 +7,25 @@ bohea-rail is a capacitor-less 1.2 V linear regulator on SKY130 for the VCO and 
 ## Block diagram
 
 ```
- vin ──┬──────────────────┬──────────────────────────┬──────────────
-       │                  │                          │
-  ┌────┴─────┐  vbn  ┌────┴──────┐   gate      ┌─────┴──────┐
-  │ ldo_bias ├──────►│  ldo_ea   ├────────────►│  ldo_pass  ├──┬── vout ──► load
-  │ beta mult│       │ nfet pair │             │ pfet pass  │  │
-  │ start-up ├──────►│ lvt load  │             │ Cc+Rz(load)│  │
-  │          │       │ folded out│             │ 100 pF     │  │
-  └────┬─────┘  vbn  └─┬───────┬─┘             │ bleed      │  │
-       │        ref_f  │       │ fb            └─────┬──────┘  │
- vref ─┼──►┌────────────┴┐      └──── vsense ◄────────┼─────────┘ (tied at the load)
-       │   │ ldo_filter  │                           │
-       │   │ R + 60 pF   │                           │
- vss ──┴───┴─────────────┴───────────────────────────┴──────────────
+ vin ──┬──────────────────┬───────────────────────────┬─────────────
+       │                  │                           │
+  ┌────┴─────┐  vbn  ┌────┴──────┐   gate       ┌─────┴──────┐
+  │ ldo_bias ├──┬───►│  ldo_ea   ├─────────────►│  ldo_pass  ├──┬── vout ──► load
+  │ beta mult│  │    │ nfet pair │              │ pfet pass  │  │
+  │ start-up │  │    │ lvt load  │              │ Cc+Rz(load)│  │
+  └────┬─────┘  │    │ folded out│              │ 100 pF     │  │
+       │        │    └─┬───┬───┬─┘              │ bleed      │  │
+       │        │ ref_f│   │   └─ fb ◄─ vsense ─└─────┬──────┘  │
+       │        │      │   │ fold, mirror             │  (vsense tied at the load)
+       │        │  ┌───┴───┴────┐                     │
+       │        └─►│  ldo_chop  │◄── chop, chop_clk   │
+       │           │ chopped    │◄── fb               │
+       │           │ auxiliary  │                     │
+       │           └───┬────────┘                     │
+ vref ─┼──►┌───────────┴┐                             │
+       │   │ ldo_filter │ ref_f                       │
+       │   │ R + 60 pF  │                             │
+ vss ──┴───┴────────────┴─────────────────────────────┴─────────────
 ```
 
 | block | what it does |
@@ -27,7 +33,8 @@ bohea-rail is a capacitor-less 1.2 V linear regulator on SKY130 for the VCO and 
 | ldo_bias | beta multiplier with a start-up injector; 2.5 uA units on vbn |
 | ldo_filter | 2.2 MOhm of res_high_po and 60 pF of MIM between vref and the pair |
 | ldo_ea | nfet input pair, degenerated lvt mirror, folded output branch to the pass gate, start-up clamp, pull-up on vsense |
-| ldo_pass | pfet pass device of 3 mm, Miller Cc with a nulling resistance that follows the load, 100 pF output MIM, 120 uA bleed |
+| ldo_pass | pfet pass device of 3 mm, Miller Cc with a nulling resistance that follows the load, 100 pF output MIM, 98 uA bleed |
+| ldo_chop | chopper-stabilising path for the chopped mode: a chopped auxiliary pair, an integrator and a nulling transconductor into the amplifier's summing nodes; chopper phases and a missing-clock detector made from chop_clk |
 
 ## Pins
 
@@ -38,6 +45,8 @@ bohea-rail is a capacitor-less 1.2 V linear regulator on SKY130 for the VCO and 
 | vref | input | 1.2 V from the bandgap, through at most 10 kOhm |
 | vout | output | the VCO and charge pump; 1.2 V, 0 to 5 mA |
 | vsense | input | vout, at the load |
+| chop | input | logic, 0 V or 1.8 V: high selects the chopped mode |
+| chop_clk | input | logic, 0 V or 1.8 V, 50 % duty, 0.5 MHz to 1.2 MHz (610 kHz nominal); low when unused |
 
 ## Operating conditions
 
@@ -61,32 +70,48 @@ Accuracy figures are the 3-sigma bounds of 40 mismatch samples at each corner; t
 | parameter | conditions | min | typ | max | unit | source |
 |---|---|---|---|---|---|---|
 | integrated output noise | 100 Hz to 100 kHz, 5 mA | 10.6 | 12.3 | 14.6 | uVrms | extracted, run E |
-| supply rejection | 10 kHz, 5 mA | 41.9 | 44.0 | 45.8 | dB | extracted, run E |
+| supply rejection | 10 kHz, 5 mA | 41.8 | 43.9 | 45.6 | dB | extracted, run E |
 | supply rejection of the model | 10 kHz, 5 mA | 42.1 | 44.1 | 45.8 | dB | model, run E |
-| model less transistors, supply rejection | 10 kHz, 5 mA | 0.00540 | 0.100 | 0.326 | dB | model, run E |
-| phase margin | no load | 54.6 | 56.6 | 58.9 | deg | extracted, run E |
-| phase margin | 1 mA | 65.5 | 68.2 | 69.6 | deg | extracted, run E |
-| phase margin | 5 mA | 66.6 | 69.3 | 70.3 | deg | extracted, run E |
-| phase margin | no load, 20 pF at vout | 51.6 | 53.2 | 55.2 | deg | extracted, run E |
-| gain margin | no load | 10.8 | 11.1 | 12.0 | dB | extracted, run E |
-| gain margin | 1 mA | 11.1 | 11.1 | 13.0 | dB | extracted, run E |
-| gain margin | 5 mA | 11.7 | 11.7 | 13.9 | dB | extracted, run E |
-| gain margin | 1 mA, 20 pF at vout | 11.0 | 11.0 | 12.8 | dB | extracted, run E |
-| gain margin | 5 mA, pull-down held at half its current | 12.3 | 12.3 | 13.3 | dB | extracted, run E |
-| load-step excursion | 0.5 to 5 mA and back, 1 us edges | 41.4 | 48.0 | 55.7 | mV | extracted, run E |
-| load-step excursion | as above, 20 pF at vout | 41.2 | 48.4 | 55.9 | mV | extracted, run E |
-| ringing after a load edge | from 10 us after each edge, 1 us windows | 0.00000576 | 0.00000758 | 0.00000758 | mV | extracted, run E |
-| ringing after start-up | from 10 us after the clamp's release, 1 us windows | 0.000974 | 0.00255 | 0.00633 | mV | extracted, run E |
-| output less vref | no load, 3 sigma of mismatch | -1.81 | 1.18 | 4.93 | mV | extracted, run E |
-| output less vref | 5 mA, 3 sigma of mismatch | -5.10 | 0.914 | 4.69 | mV | extracted, run E |
-| output error after start-up | 0 and 5 mA, no mismatch | 1.26 | 1.29 | 2.74 | mV | extracted, run E |
-| input current | no load, bleed included; tt only | - | 146 | - | uA | extracted, run E |
-| start-up time to within 15 mV | 10 us vin ramp, vref ramping | 493 | 607 | 742 | us | extracted, run E |
-| start-up overshoot | 10 us vin ramp, vref ramping | 0 | 0 | 0.001000 | mV | extracted, run E |
-| start-up overshoot | vref up before vin | 22.3 | 40.7 | 75.5 | mV | extracted, run E |
-| bias start-up time | 10 us vin ramp | 6.55 | 6.98 | 8.81 | us | extracted, run E |
-| amplifier 1/f corner | amplifier alone, gate held at its 5 mA level | 4.81 | 5.46 | 6.25 | kHz | extracted, run E |
+| model less transistors, supply rejection | 10 kHz, 5 mA | 0.216 | 0.216 | 0.331 | dB | model, run E |
+| phase margin | no load | 49.6 | 51.6 | 54.8 | deg | extracted, run E |
+| phase margin | 1 mA | 64.6 | 67.3 | 68.8 | deg | extracted, run E |
+| phase margin | 5 mA | 65.9 | 68.5 | 69.7 | deg | extracted, run E |
+| phase margin | no load, 20 pF at vout | 46.7 | 48.3 | 51.2 | deg | extracted, run E |
+| gain margin | no load | 11.5 | 11.8 | 12.6 | dB | extracted, run E |
+| gain margin | 1 mA | 11.0 | 11.0 | 12.9 | dB | extracted, run E |
+| gain margin | 5 mA | 11.6 | 11.6 | 13.8 | dB | extracted, run E |
+| gain margin | 1 mA, 20 pF at vout | 10.9 | 10.9 | 12.7 | dB | extracted, run E |
+| gain margin | 5 mA, pull-down held at half its current | 12.2 | 12.2 | 13.3 | dB | extracted, run E |
+| load-step excursion | 0.5 to 5 mA and back, 1 us edges | 42.9 | 50.0 | 56.9 | mV | extracted, run E |
+| load-step excursion | as above, 20 pF at vout | 42.7 | 50.4 | 57.1 | mV | extracted, run E |
+| ringing after a load edge | from 10 us after each edge, 1 us windows | 0.00000561 | 0.00000785 | 0.00000785 | mV | extracted, run E |
+| ringing after start-up | from 10 us after the clamp's release, 1 us windows | 0.000992 | 0.00256 | 0.00643 | mV | extracted, run E |
+| output less vref | no load, 3 sigma of mismatch | -1.20 | 1.21 | 4.95 | mV | extracted, run E |
+| output less vref | 5 mA, 3 sigma of mismatch | -4.52 | 0.930 | 4.70 | mV | extracted, run E |
+| output error after start-up | 0 and 5 mA, no mismatch | 1.32 | 1.32 | 2.54 | mV | extracted, run E |
+| input current | no load, bleed included; tt only | - | 125 | - | uA | extracted, run E |
+| start-up time to within 15 mV | 10 us vin ramp, vref ramping | 494 | 608 | 743 | us | extracted, run E |
+| start-up overshoot | 10 us vin ramp, vref ramping | 0 | 0 | 0.00100 | mV | extracted, run E |
+| start-up overshoot | vref up before vin | 0 | 0.001000 | 0.00100 | mV | extracted, run E |
+| bias start-up time | 10 us vin ramp | 6.48 | 6.96 | 8.81 | us | extracted, run E |
+| amplifier 1/f corner | amplifier alone, gate held at its 5 mA level | 4.79 | 5.50 | 6.28 | kHz | extracted, run E |
 | amplifier load gm over pair gm | noise-weighted | 0.249 | 0.249 | 0.265 |  | extracted, run E |
+
+### Chopped mode
+
+With chop high and chop_clk running, ldo_chop runs beside the amplifier. Its rows come from the same run, with ldo_ea and ldo_bias extracted and ldo_chop as a schematic; all but the 1/f corner are at tt only. ngspice has no periodic noise analysis, so both noise rows are estimates from .noise with the choppers held in one phase, the 1/f of the devices inside the choppers folded around the odd harmonics of 610 kHz.
+
+| parameter | conditions | min | typ | max | unit | source |
+|---|---|---|---|---|---|---|
+| amplifier 1/f corner, chopped | amplifier alone, gate held at its 5 mA level, estimate | 0.505 | 0.573 | 0.899 | kHz | extracted core, run E |
+| integrated output noise, chopped | 100 Hz to 100 kHz, 5 mA, estimate; tt only | - | 12.5 | - | uVrms | extracted core, run E |
+| phase margin, chopped | no load, choppers held; tt only | - | 51.5 | - | deg | extracted core, run E |
+| gain margin, chopped | no load, choppers held; tt only | - | 11.8 | - | dB | extracted core, run E |
+| output less vref, chopped | 5 mA, clock running, no mismatch; tt only | - | 1.26 | - | mV | extracted core, run E |
+| ripple at vout | 5 mA, 610 kHz clock, 20 periods less the trend; tt only | - | 51.9 | - | uV | extracted core, run E |
+| shift from charge injection | 5 mA, clocked against held phases; tt only | - | 1.04 | - | mV | extracted core, run E |
+| input current, chopped | no load, clock running, bleed included; tt only | - | 146 | - | uA | extracted core, run E |
+| vout excursion at a mode change | chop toggled, clock stopped and restarted, 5 mA; tt only | - | 7.65 | - | mV | extracted core, run E |
 
 The long sweeps on the model (PSRR and noise from 10 Hz to 10 MHz, vin ripple in the time domain, load-step trains) are in the guide Model sweeps, with their own runs.
 
@@ -116,14 +141,18 @@ Layouts of the drawn cells, from `make layout-pictures`:
 - **vsense.** Tie vsense to vout at the load, with its own wire, so the loop regulates where the current is drawn. Left open, a pull-up of about 0.2 uA on vsense turns the pass device off: in the case dr9_vsense_open of `make crossings` (schematic) vout is under 0.1 mV at 1 ms, after a peak of up to 348 mV during the input ramp, before the bias runs.
 - **Load capacitance.** vout carries 100 pF on chip. You may add up to 20 pF at the load: the phase margin and the load step above are also signed off with 20 pF. Do not add a large capacitor outside: the loop is compensated for its own output capacitance.
 - **Reference.** Drive vref from a 1.2 V source of at most 10 kOhm. The filter's 2 MOhm sets a time constant of about 130 us, so vout follows a step of vref slowly; start-up takes up to 0.75 ms.
-- **Supply.** The input current at no load, 146 uA at tt (run E), is mostly the bleed, 120 uA at tt in model_psrr's pass block run; the bias and the amplifier draw the other 26 uA.
+- **Supply.** The input current at no load is mostly the bleed, 98 uA at tt; the bias and the amplifier draw about 26 uA, and ldo_chop about 22 uA more while the chopped mode runs. The table above gives both modes' figures.
+- **Chopped mode.** Drive chop and chop_clk from 1.8 V logic. chop_clk may start and stop at any time: ldo_chop returns to rest within 4 us to 10 us of the last clock edge, and starts again on the next edges, so you never get the chopped mode without its clock. Tie both low if you do not use the chopped mode; the regulator is then exactly the continuous one.
 
 ## Unmet and open items
 
 Every item still open in the sign-off, with its best figure and reason, as signoff/pending lists it:
 
-- `chopped_amplifier`: the chopped error amplifier that moves the flicker corner below 1 kHz is not built yet
-- `bohea_rail:spec:ea_flicker_corner_chopped`: not built yet: ldo_chop, the chopped mode's cell, and its chopped_noise bench come with the chopped mode
+- `bohea_rail:spec:chopped_ripple`: chopped mode at tt, schematic of ldo_chop: 51.9 uV peak-to-peak less the trend against 20 uV. Supply spikes from the timing section's edges and a sawtooth of about 12 uV from the input switches' net charge on ref_f remain after three attempts (make-before-break choppers, a filtered timing supply, ref- and fb-side dummies), recorded in the note "Chopped-mode ripple"
+- `bohea_rail:spec:chopped_injection_shift`: chopped mode at tt, schematic of ldo_chop: the clocked mean sits 1.04 mV from the held phases' mean against the 1 mV budget; the input switches leave about 0.5 fC on ref_f at each edge, which the 2.2 MOhm filter resistor turns into the shift (note "Chopped-mode ripple")
+- `chopped_corners`: the chopped mode's own rows (output noise, phase and gain margin, output error, ripple, injection shift, mode change) run at tt only; its 1/f corner runs at the five corners. The clocked transient at the other corners is not run yet
+- `chopped_accuracy`: accuracy over mismatch in the chopped mode (each sample's error as the mean of its two held phases, Design review of the architecture, finding CR5) and the clocked mismatch set as a make target are not built yet
+- `chop_layout`: ldo_chop is a schematic only: its layout, DRC, LVS and extracted runs are not drawn yet, and its noise estimate reads the schematic's device names, which an extracted netlist would renumber
 - `vin_dip`: outside CI, on the schematic: design-review case DR7 with vin dipping to 1.3 V overshoots by 359.5 mV at ss_cold_low, 395.6 mV at sf_cold_low and 132.4 mV at ff_passives_high against 120 mV; the release replica cannot tell 1.3 V from 1.6 V at sf_cold under mismatch, three attempts are in the note "Input dip at the cold corners"
 
 The stretch goals that are printed but gate nothing: the supply rejection stretch of 46 dB is missed (worst corner in the table above); the noise stretch of 15 uVrms is met.
