@@ -66,26 +66,7 @@ proc chopped::Fail {code message} {
 proc chopped::read_table {path} {
     variable required
     variable filterConstants
-    if {![file exists $path]} {
-        Fail MISSING "noise table '$path' does not exist"
-    }
-    if {![file isfile $path] || ![file readable $path]} {
-        Fail UNREADABLE "noise table '$path' is not a readable file"
-    }
-    set channel [open $path r]
-    try {
-        set text [read $channel]
-    } finally {
-        close $channel
-    }
-    if {[string trim $text] eq ""} {
-        Fail EMPTY "noise table '$path' is empty"
-    }
-    # wrdata ends every line with a newline, so a file without one was cut off
-    if {[string index $text end] ne "\n"} {
-        Fail TRUNCATED "noise table '$path' ends in a cut-off line (no line end)"
-    }
-    set lines [split [string range $text 0 end-1] "\n"]
+    set lines [noise::file_lines $path "noise table"]
 
     # Header
     set names [regexp -all -inline {\S+} [lindex $lines 0]]

@@ -3,7 +3,7 @@
 package require Tcl 8.6
 
 namespace eval noise {
-    namespace export read_psd integrate
+    namespace export read_psd integrate file_lines
 
     variable defaultBand {100 100000}
 
@@ -37,12 +37,13 @@ proc noise::parse_number {text what} {
 
 # Reading the wrdata file
 
-proc noise::read_psd {path} {
+# Lines of a whole wrdata file, named noun in the errors
+proc noise::file_lines {path noun} {
     if {![file exists $path]} {
-        Fail MISSING "noise file '$path' does not exist"
+        Fail MISSING "$noun '$path' does not exist"
     }
     if {![file isfile $path] || ![file readable $path]} {
-        Fail UNREADABLE "noise file '$path' is not a readable file"
+        Fail UNREADABLE "$noun '$path' is not a readable file"
     }
     set channel [open $path r]
     try {
@@ -52,14 +53,17 @@ proc noise::read_psd {path} {
     }
 
     if {[string trim $text] eq ""} {
-        Fail EMPTY "noise file '$path' is empty"
+        Fail EMPTY "$noun '$path' is empty"
     }
     # wrdata ends every line with a newline, so a file without one was cut off
     if {[string index $text end] ne "\n"} {
-        Fail TRUNCATED "noise file '$path' ends in a cut-off line (no line end)"
+        Fail TRUNCATED "$noun '$path' ends in a cut-off line (no line end)"
     }
+    return [split [string range $text 0 end-1] "\n"]
+}
 
-    set lines [split [string range $text 0 end-1] "\n"]
+proc noise::read_psd {path} {
+    set lines [file_lines $path "noise file"]
     set header [regexp -all -inline {\S+} [lindex $lines 0]]
     if {[llength $header] != 2 || [lindex $header 0] ne "frequency"} {
         Fail HEADER "noise file '$path' line 1: expected the header\
