@@ -48,7 +48,7 @@ Each result below comes from the sign-off of the schematics alone (``make schema
      - With the filter already charged, the output follows vin to 1.5 to 1.65 V during start-up.
      - blocks startup_overshoot in those cases
      - Start-up clamp released by a replica of the fb half with its gate on ref_f.
-     - With the filter precharged: row startup_overshoot_precharged, 24.4 to 77.5 mV, worst at sf_cold. Met (R2). dr7_vin_dip (make crossings): 69.2 mV at tt, but 359.5 mV at ss_cold_low, 395.6 mV at sf_cold_low and 132.4 mV at ff_passives_high against 120 mV. Missed, listed in signoff/pending (note "Input dip at the cold corners").
+     - With the filter precharged: row startup_overshoot_precharged, 0.001 mV at most since ldo_chop went in, whose input switches conduct before vin rises and discharge part of the filter (note "Input chopper before vin rises"); 24.4 to 77.5 mV before. Met (R2). dr7_vin_dip (make crossings): 69.2 mV at tt, but 359.5 mV at ss_cold_low, 395.6 mV at sf_cold_low and 132.4 mV at ff_passives_high against 120 mV. Missed, listed in signoff/pending (note "Input dip at the cold corners").
    * - DR8
      - A failed operating point with a dead bias passes noise, PSRR and quiescent current.
      - blocks the check itself
