@@ -121,7 +121,7 @@ All at tt with the core extracted, from `make curves`, which runs the benches th
 
 - The supply rejection falls from 70 dB at 100 Hz to 44 dB at 10 kHz and is gone above the loop's crossover, near 2 MHz. Near 10 MHz vout carries about 3.5 times the ripple on vin (-11 dB), so keep the supply clean there.
 - Below the filter's pole, about 1.2 kHz, the output noise density is the filter resistor's, about 0.2 uV/sqrt(Hz); above it the density falls to the amplifier's white level, about 25 nV/sqrt(Hz), with its 1/f noise between.
-- The loop gain crosses 0 dB near 1.5 MHz at no load and 2.3 MHz at load. The nulling resistance follows the load, so above the crossover the gain keeps falling and is about 11 dB below 0 dB where the phase passes -180 degrees, at every load; the key gives both margins.
+- The loop gain crosses 0 dB near 1.4 MHz at no load and 1.7 MHz at load. The nulling resistance follows the load, so above the crossover the gain keeps falling and is about 11 dB below 0 dB where the phase passes -180 degrees, at every load; the key gives both margins.
 - At start-up, vout stays at 0 V until the start-up clamp lets go, about 0.2 ms after vin, then follows the filtered reference and settles within 15 mV by 0.61 ms at tt.
 
 | | |
