@@ -3,7 +3,8 @@ Error amplifier in the chopped mode: flicker corner from .noise with the chopper
 * ngspice has no periodic noise analysis, so this is an estimate: the run
 * holds the choppers in one phase and scripts/chopped_noise.tcl folds the 1/f
 * of the devices inside them around the odd harmonics of the chopping
-* frequency (bohea-rail architecture, section Chopped mode).
+* frequency (bohea-rail architecture, section Chopped mode). Its noise_uvrms
+* here is the noise of the held gate, which no row reads.
 
 .param chop_frequency=610k
 
