@@ -26,7 +26,7 @@ bohea-rail is a capacitor-less 1.2 V linear regulator on SKY130 for the VCO and 
 
 The pair's difference current reaches the pass gate through a folded output branch. The ref device's drain is the folding node, and a pfet cascode carries the mirror's output current less the ref device's, plus a standing current of about 2.5 uA, down to gate, where a degenerated sink loads it. The gate can therefore swing far below the pair's tail while the input devices stay saturated, which the pass device needs at 1.6 V and -40 C. In exploratory operating points of the schematic through `signoff sim`, the folding node sits 0.32 V (sf_cold) to 0.59 V (fs_hot, 5 mA) below vin, and with fb held 50 mV from ref the gate reaches 0 V and comes within 0.25 V of vin at every corner.
 
-A chopper-stabilising path beside the pair, ldo_chop, moves the amplifier's 1/f corner below 1 kHz in the chopped mode. A small auxiliary nfet pair between an input and an output chopper senses the same error, ref_f less fb; its demodulated current is integrated, filtered and fed to a nulling transconductor that adds a correcting current at the amplifier's summing nodes, fold and mirror. Below the nulling path's crossover, about 14 kHz at tt, the auxiliary pair sets the loop's error, and its 1/f noise and offset sit at the chopping frequency; above it the large pair works alone. The large pair itself is never chopped, since its 5 pF of gate capacitance, switched, would load and add to the reference filter's noise.
+A chopper-stabilising path beside the pair, ldo_chop, moves the amplifier's 1/f corner below 1 kHz in the chopped mode. A small auxiliary nfet pair between an input and an output chopper senses the same error, ref_f less fb; its demodulated current is integrated, filtered and fed to a nulling transconductor that adds a correcting current at the amplifier's summing nodes, fold and mirror. Below the nulling path's crossover, about 14 kHz at tt in trial runs of the schematic, the auxiliary pair sets the loop's error, and its 1/f noise and offset sit at the chopping frequency; above it the large pair works alone. The large pair itself is never chopped, since its 5 pF of gate capacitance, switched, would load and add to the reference filter's noise.
 
 | mode | chop | chop_clk | what runs |
 |---|---|---|---|
@@ -43,7 +43,7 @@ The five leaf cells are xschem schematics in `xschem/`, edited as schematics, wi
 | ldo_bias | beta multiplier (nfet ratio 8, res_high_po, pfet_01v8_lvt mirror) with a start-up injector; 2.5 uA unit current at tt on vbn |
 | ldo_filter | 2.2 MOhm of res_high_po in eight segments, 60 pF of cap_mim_m3_1 |
 | ldo_ea | input pair, degenerated lvt mirror with a cascode on its diode side, tail of five bias units, folding cascode, standing source and sink copied from one reference branch, a pull-down that is off at rest and whose current grows smoothly, through a pole near 300 kHz, as the cascode current falls below about a third of its rest value (about 2.9 uA at most at tt), start-up clamp released by a replica of the pair and by a timer of 130 us to 290 us, pull-up on fb; the two summing nodes, fold and mirror, are ports for the chopped mode |
-| ldo_chop | input chopper of pfet switches with dummies, auxiliary nfet pair (24/1 per side, about 115 fF per gate) on a 20 uA tail, output chopper of transmission gates, both choppers make-before-break; integrator of a degenerated lvt load, a second stage and 40 pF of Miller capacitance, a two-pole filter and a degenerated nulling pair into fold and mirror; chopper phases and a missing-clock detector made from chop_clk by transistor gates on a filtered copy of vin. It is a schematic only |
+| ldo_chop | input chopper of pfet switches with dummies, auxiliary nfet pair (24/1 per side, 110 fF per gate in the chopped_output_noise run at tt) on a 20 uA tail, output chopper of transmission gates, both choppers make-before-break; integrator of a degenerated lvt load, a second stage and 40 pF of Miller capacitance, a two-pole filter and a degenerated nulling pair into fold and mirror; chopper phases and a missing-clock detector made from chop_clk by transistor gates on a filtered copy of vin. It is a schematic only |
 | ldo_pass | pfet_01v8 pass device of 3 mm at L = 0.3 um, 100 pF output MIM, 98 uA bleed, Miller Cc of 11 pF in series with a nulling resistance that follows the load: 4.3 kOhm of res_high_po with a triode pfet across it, whose gate is set by a replica of the pass device less a copy of the bleed (about 4.3 kOhm at no load, 0.71 kOhm at 1 mA, 0.27 kOhm at 5 mA at tt) |
 
 ## Results
