@@ -11,17 +11,19 @@ L 0.3 keeps the leakage at fs_hot, 126 uA at Vsg 0.5 V, under the bleed.} 250 -6
 T {Mb, bleed 720/1 = 36 bias units, about 98 uA at tt: eight units
 below 44 pay for the chopped mode's 22 uA, so the quiescent current
 stays under 150 uA with the clock running. Each unit costs about
-0.56 deg at no load (sf_cold); 36 units keep 50.1 deg, and 47.1 deg
-with 20 pF. At fast_hot and no load Mp still carries it at Vsg
-about 0.55 V, well below the gate's ceiling.} 250 -330 0 0 0.2 0.2 {}
+0.56 deg at no load (sf_cold). At fast_hot and no load Mp still
+carries it at Vsg about 0.55 V, well below the gate's ceiling.} 250 -330 0 0 0.2 0.2 {}
 T {Co, 55 x (30 x 30 um) MIM, about 100 pF} 800 -330 0 0 0.2 0.2 {}
-T {Cc, 74 x 74 um MIM, about 11 pF, in series with Rz,
-for 52 degrees at no load with 20 pF at vout} 1350 -680 0 0 0.2 0.2 {}
-T {Rz, res_high_po 0.69 x 8 um, about 4.3 kOhm at tt:
-the zero at no load, where Mt is off} 1350 -330 0 0 0.2 0.2 {}
+T {Cc, 76 x 76 um MIM, about 11.6 pF, in series with Rz: 46.7 deg
+at no load with 20 pF at -40 C and low passives, where the MIM runs
+low and the gate's 8 pF does not. Larger costs PSRR at slow_cold and
+raises the vin dip's overshoot at ff with high passives.} 1350 -680 0 0 0.2 0.2 {}
+T {Rz, res_high_po 0.69 x 13 um, about 7 kOhm at tt:
+the zero at no load, where Mt is off. Longer buys
+phase but lowers the gain margin at no load.} 1350 -330 0 0 0.2 0.2 {}
 T {Zero that follows the load} 1700 -900 0 0 0.3 0.3 {}
 T {Mt, 200/0.3 in 20 fingers, in triode across Rz at zero Vds; gate from Md.
-With Rz: about 0.7 kOhm at 1 mA and 0.27 kOhm at 5 mA (tt), 4.3 kOhm
+With Rz: about 0.75 kOhm at 1 mA and 0.28 kOhm at 5 mA (tt), 6.6 kOhm
 at no load, so the zero follows the output pole over load.
 Body at vout, in one well with Md. No Cz: Rz is low at 5 mA, so the
 resonance it damped is gone, and no load gains about 2 dB of margin.} 1950 -330 0 0 0.2 0.2 {}
@@ -124,11 +126,11 @@ C {devices/lab_pin.sym} 180 -250 0 1 {name=l8 lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 700 -250 0 0 {name=Co model=cap_mim_m3_1 W=30 L=30 MF=55 spiceprefix=X}
 C {devices/lab_pin.sym} 700 -300 0 1 {name=l9 lab=vout}
 C {devices/lab_pin.sym} 700 -200 0 1 {name=l10 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1250 -600 0 0 {name=Cc model=cap_mim_m3_1 W=74 L=74 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1250 -600 0 0 {name=Cc model=cap_mim_m3_1 W=76 L=76 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1250 -650 0 1 {name=l11 lab=gate}
 C {devices/lab_pin.sym} 1250 -550 0 1 {name=l12 lab=nc}
 C {sky130_fd_pr/res_high_po_0p69.sym} 1250 -250 2 1 {name=Rz
-L=8
+L=13
 model=res_high_po_0p69
 spiceprefix=X
 mult=1}

@@ -44,7 +44,7 @@ The five leaf cells are xschem schematics in `xschem/`, edited as schematics, wi
 | ldo_filter | 2.2 MOhm of res_high_po in eight segments, 60 pF of cap_mim_m3_1 |
 | ldo_ea | input pair, degenerated lvt mirror with a cascode on its diode side, tail of five bias units, folding cascode, standing source and sink copied from one reference branch, a pull-down that is off at rest and whose current grows smoothly, through a pole near 300 kHz, as the cascode current falls below about a third of its rest value (about 2.9 uA at most at tt), start-up clamp released by a replica of the pair and by a timer of 130 us to 290 us, pull-up on fb; the two summing nodes, fold and mirror, are ports for the chopped mode |
 | ldo_chop | input chopper of pfet switches with dummies, auxiliary nfet pair (24/1 per side, 110 fF per gate in the chopped_output_noise run at tt) on a 20 uA tail, output chopper of transmission gates, both choppers make-before-break; integrator of a degenerated lvt load, a second stage and 40 pF of Miller capacitance, a two-pole filter and a degenerated nulling pair into fold and mirror; chopper phases and a missing-clock detector made from chop_clk by transistor gates on a filtered copy of vin. It is a schematic only |
-| ldo_pass | pfet_01v8 pass device of 3 mm at L = 0.3 um, 100 pF output MIM, 98 uA bleed, Miller Cc of 11 pF in series with a nulling resistance that follows the load: 4.3 kOhm of res_high_po with a triode pfet across it, whose gate is set by a replica of the pass device less a copy of the bleed (about 4.3 kOhm at no load, 0.71 kOhm at 1 mA, 0.27 kOhm at 5 mA at tt) |
+| ldo_pass | pfet_01v8 pass device of 3 mm at L = 0.3 um, 100 pF output MIM, 98 uA bleed, Miller Cc of 11.6 pF in series with a nulling resistance that follows the load: 7 kOhm of res_high_po with a triode pfet across it, whose gate is set by a replica of the pass device less a copy of the bleed (6.6 kOhm at no load, 0.76 kOhm at 1 mA, 0.28 kOhm at 5 mA at tt, from the model_psrr block runs of the sign-off) |
 
 ## Results
 
@@ -55,14 +55,14 @@ Continuous mode (chop low), where every locked row is judged:
 | row | limit | worst, extracted core | where | status |
 |---|---|---|---|---|
 | integrated output noise, 100 Hz to 100 kHz, 5 mA | at most 30 uVrms (15 stretch) | 14.6 uVrms | fast_hot | met, stretch met |
-| PSRR at 10 kHz, 5 mA | at least 40 dB (46 stretch) | 41.84 dB | slow_cold | met (43.9 dB at tt), stretch missed |
-| phase margin at 0, 1, 5 mA | at least 45 deg | 49.6 deg | sf_cold, 0 mA | met |
-| phase margin with 20 pF at vout | at least 45 deg | 46.7 deg | sf_cold, 0 mA | met |
-| gain margin at 0, 1, 5 mA, every -180 deg crossing (own row) | at least 6 dB | 11.0 dB | tt, 1 mA | met |
-| gain margin with 20 pF at vout (own row) | at least 6 dB | 10.9 dB | tt, 1 mA | met |
-| gain margin with the pull-down held at half its current (own rows) | at least 6 dB | 11.5 dB | tt, 0 mA | met |
-| load step 0.5 to 5 mA, 1 us edges | at most 120 mV | 56.9 mV | slow_cold | met |
-| load step with 20 pF at vout | at most 120 mV | 57.1 mV | slow_cold | met |
+| PSRR at 10 kHz, 5 mA | at least 40 dB (46 stretch) | 41.41 dB | slow_cold | met (43.5 dB at tt), stretch missed |
+| phase margin at 0, 1, 5 mA | at least 45 deg | 58.1 deg | sf_cold, 0 mA | met |
+| phase margin with 20 pF at vout | at least 45 deg | 55.1 deg | sf_cold, 0 mA | met |
+| gain margin at 0, 1, 5 mA, every -180 deg crossing (own row) | at least 6 dB | 8.97 dB | fast_hot, 0 mA | met |
+| gain margin with 20 pF at vout (own row) | at least 6 dB | 10.1 dB | fast_hot, 0 mA | met |
+| gain margin with the pull-down held at half its current (own rows) | at least 6 dB | 10.1 dB | tt, 0 mA | met |
+| load step 0.5 to 5 mA, 1 us edges | at most 120 mV | 58.2 mV | slow_cold | met |
+| load step with 20 pF at vout | at most 120 mV | 58.5 mV | slow_cold | met |
 | ringing from 10 us after each load edge, 1 us windows (own rows, also with 20 pF) | at most 2 mV | 0.000008 mV | tt | met |
 | output error at 0 mA, 3 sigma | within 15 mV | 4.95 mV | sf_cold | met |
 | output error at 5 mA, 3 sigma | within 15 mV | 4.70 mV | sf_cold | met |
@@ -76,8 +76,8 @@ Continuous mode (chop low), where every locked row is judged:
 | ringing from 10 us after the clamp's release, 1 us windows (own rows, also precharged) | at most 2 mV | 0.006 mV | fast_hot | met |
 | regulation at 0 and 5 mA | at most 15 mV | 2.5 mV | sf_cold | met (1.3 mV at tt) |
 | noise integrator against kT/C | within 5 % | -0.006 % | every corner | met |
-| model PSRR less the transistors', 10 kHz, 5 mA | within 2 dB | 0.33 dB | sf_cold | met (model) |
-| model PSRR, 10 kHz, 5 mA | at least 40 dB (own row) | 42.08 dB | slow_cold | met (model) |
+| model PSRR less the transistors', 10 kHz, 5 mA | within 2 dB | 0.34 dB | sf_cold | met (model) |
+| model PSRR, 10 kHz, 5 mA | at least 40 dB (own row) | 41.66 dB | slow_cold | met (model) |
 
 Chopped mode (chop high, chop_clk at 610 kHz). ngspice has no periodic noise analysis, so the two noise rows are estimates from .noise with the choppers held in one phase; the 1/f of the devices inside the choppers is folded around the odd harmonics of the chopping frequency by scripts/chopped_noise.tcl. The stability rows hold the choppers with the nulling path in the loop; the others come from clocked transients of the whole regulator.
 
@@ -85,13 +85,13 @@ Chopped mode (chop high, chop_clk at 610 kHz). ngspice has no periodic noise ana
 |---|---|---|---|---|
 | amplifier 1/f corner, chopped (estimate) | at most 1 kHz | 0.90 kHz | slow_cold (0.57 kHz at tt) | met at the five corners |
 | integrated output noise, 5 mA (estimate, own row) | at most 30 uVrms | 12.5 uVrms | tt only | met |
-| phase margin at 0, 1, 5 mA (own row) | at least 45 deg | 51.5 deg | tt, 0 mA | met |
-| gain margin at 0, 1, 5 mA (own row) | at least 6 dB | 11.1 dB | tt, 1 mA | met |
-| output less vref, 5 mA, clock running (own row) | within 15 mV | 1.26 mV | tt only | met |
-| ripple at vout, 20 periods less the trend (own row) | at most 20 uV | 51.9 uV | tt only | missed, in signoff/pending |
-| shift from the switches' charge injection (own row) | at most 1 mV | 1.04 mV | tt only | missed, in signoff/pending |
+| phase margin at 0, 1, 5 mA (own row) | at least 45 deg | 59.6 deg | tt, 0 mA | met |
+| gain margin at 0, 1, 5 mA (own row) | at least 6 dB | 9.45 dB | tt, 0 mA | met |
+| output less vref, 5 mA, clock running (own row) | within 15 mV | 1.27 mV | tt only | met |
+| ripple at vout, 20 periods less the trend (own row) | at most 20 uV | 52.4 uV | tt only | missed, in signoff/pending |
+| shift from the switches' charge injection (own row) | at most 1 mV | 1.05 mV | tt only | missed, in signoff/pending |
 | quiescent current, no load, clock running | at most 150 uA | 146.3 uA | tt | met |
-| vout excursion when chop toggles and the clock stops and restarts, 5 mA (own row) | at most 120 mV | 7.6 mV | tt only | met |
+| vout excursion when chop toggles and the clock stops and restarts, 5 mA (own row) | at most 120 mV | 7.3 mV | tt only | met |
 
 The two model rows come from the Verilog-A model in the same run: the command bench model_psrr simulates the four blocks of the continuous regulator alone at each corner, fits the model's parameters to them and runs the model beside the transistor psrr deck, where ldo_chop rests. The model covers the continuous mode only. The planted fault fourfold_compensation_capacitor (Cc placed as four units) fails both psrr and the model's own row, so the model follows the blocks. The run ends SIGNOFF OPEN: its two failing rows, the chopped mode's ripple and injection shift, are listed in signoff/pending with their causes.
 
@@ -101,6 +101,15 @@ The drawn cells are signed off alone too, each at tt, slow_cold and fast_hot on 
 |---|---|---|---|---|---|
 | signoff/ldo_ea.toml | zero errors | 51 devices, 8 ports match | amplifier 1/f corner 6.25 kHz at fast_hot, at most 10 kHz | layout fault joined_mirror_wells caught by LVS, circuit fault narrow_input_pair caught by the 1/f corner | SIGNOFF PASS |
 | signoff/ldo_bias.toml | zero errors | 9 devices, 3 ports match | bias start-up 8.65 us at slow_cold, at most 20 us | none | SIGNOFF PASS |
+
+The loop's margins are also held where the five corners do not reach, at -40 C with low passives, where the compensation's MIM and res_high_po run fast and the no-load crossover is highest. `signoff run signoff/bohea_rail_low_passives.toml` runs the stability bench on the extracted core at ss and sf at 1.6 V and ff at 1.6 V and 1.98 V, at 0, 1 and 5 mA, with no load capacitance and with 20 pF:
+
+| row | limit | worst | where | verdict |
+|---|---|---|---|---|
+| phase margin (own row) | at least 45 deg | 46.7 deg | sf, 1.6 V, 0 mA, 20 pF | met |
+| gain margin (own row) | at least 6 dB | 8.3 dB | ff, 1.98 V, 0 mA | met |
+
+The run ends SIGNOFF PASS. The note "Phase margin at -40 C with low passives" gives how Cc and Rz were sized for it.
 
 The psrr and accuracy benches also print the ref device's Vds, the folding node less the tail, which must stay above 0.3 V. With the core extracted it is 0.73 V at sf_cold in the psrr run and 675 mV or more over every mismatch sample of the accuracy runs.
 

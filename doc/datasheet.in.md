@@ -119,9 +119,9 @@ The long sweeps on the model (PSRR and noise from 10 Hz to 10 MHz, vin ripple in
 
 All at tt with the core extracted, from `make curves`, which runs the benches through `signoff sim` and draws them with scripts/plot_curves.tcl; each plot names its run below it.
 
-- The supply rejection falls from 70 dB at 100 Hz to 44 dB at 10 kHz and is gone above the loop's crossover, near 2 MHz. Near 10 MHz vout carries about 3.5 times the ripple on vin (-11 dB), so keep the supply clean there.
+- The supply rejection falls from 70 dB at 100 Hz to 43.5 dB at 10 kHz and is gone above the loop's crossover, near 2 MHz. Near 10 MHz vout carries about 3.5 times the ripple on vin (-11 dB), so keep the supply clean there.
 - Below the filter's pole, about 1.2 kHz, the output noise density is the filter resistor's, about 0.2 uV/sqrt(Hz); above it the density falls to the amplifier's white level, about 25 nV/sqrt(Hz), with its 1/f noise between.
-- The loop gain crosses 0 dB near 1.4 MHz at no load and 1.7 MHz at load. The nulling resistance follows the load, so above the crossover the gain keeps falling and is about 11 dB below 0 dB where the phase passes -180 degrees, at every load; the key gives both margins.
+- The loop gain crosses 0 dB near 1.6 MHz at every load. The nulling resistance follows the load, so above the crossover the gain keeps falling and is 9 dB (no load) to 12 dB (5 mA) below 0 dB where the phase passes -180 degrees; the key gives both margins.
 - At start-up, vout stays at 0 V until the start-up clamp lets go, about 0.2 ms after vin, then follows the filtered reference and settles within 15 mV by 0.61 ms at tt.
 
 | | |
@@ -138,8 +138,8 @@ Layouts of the drawn cells, from `make layout-pictures`:
 
 ## Application
 
-- **vsense.** Tie vsense to vout at the load, with its own wire, so the loop regulates where the current is drawn. Left open, a pull-up of about 0.2 uA on vsense turns the pass device off: in the case dr9_vsense_open of `make crossings` (schematic) vout is under 0.1 mV at 1 ms, after a peak of up to 348 mV during the input ramp, before the bias runs.
-- **Load capacitance.** vout carries 100 pF on chip. You may add up to 20 pF at the load: the phase margin and the load step above are also signed off with 20 pF. Do not add a large capacitor outside: the loop is compensated for its own output capacitance.
+- **vsense.** Tie vsense to vout at the load, with its own wire, so the loop regulates where the current is drawn. Left open, a pull-up of about 0.2 uA on vsense turns the pass device off: in the case dr9_vsense_open of `make crossings` (schematic) vout is under 0.1 mV at 1 ms, after a peak of up to 352 mV during the input ramp, before the bias runs.
+- **Load capacitance.** vout carries 100 pF on chip. You may add up to 20 pF at the load: the phase margin and the load step above are also signed off with 20 pF. The phase margin with 20 pF is least at no load, -40 C and low passives, a crossing that the five corners do not reach: 46.7 degrees at sf and 1.6 V, and the gain margin over those crossings is 8.3 dB or more (extracted, `signoff run signoff/bohea_rail_low_passives.toml`). Do not add a large capacitor outside: the loop is compensated for its own output capacitance.
 - **Reference.** Drive vref from a 1.2 V source of at most 10 kOhm. The filter's 2 MOhm sets a time constant of about 130 us, so vout follows a step of vref slowly; start-up takes up to 0.75 ms.
 - **Supply.** The input current at no load is mostly the bleed, 98 uA at tt; the bias and the amplifier draw about 26 uA, and ldo_chop about 22 uA more while the chopped mode runs. The table above gives both modes' figures.
 - **Chopped mode.** Drive chop and chop_clk from 1.8 V logic. chop_clk may start and stop at any time: ldo_chop returns to rest within 4 us to 10 us of the last clock edge, and starts again on the next edges, so you never get the chopped mode without its clock. Tie both low if you do not use the chopped mode; the regulator is then exactly the continuous one.

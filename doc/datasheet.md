@@ -70,22 +70,22 @@ Accuracy figures are the 3-sigma bounds of 40 mismatch samples at each corner; t
 | parameter | conditions | min | typ | max | unit | source |
 |---|---|---|---|---|---|---|
 | integrated output noise | 100 Hz to 100 kHz, 5 mA | 10.6 | 12.3 | 14.6 | uVrms | extracted, run E |
-| supply rejection | 10 kHz, 5 mA | 41.8 | 43.9 | 45.6 | dB | extracted, run E |
-| supply rejection of the model | 10 kHz, 5 mA | 42.1 | 44.1 | 45.8 | dB | model, run E |
-| model less transistors, supply rejection | 10 kHz, 5 mA | 0.216 | 0.216 | 0.331 | dB | model, run E |
-| phase margin | no load | 49.6 | 51.6 | 54.8 | deg | extracted, run E |
-| phase margin | 1 mA | 64.6 | 67.3 | 68.8 | deg | extracted, run E |
-| phase margin | 5 mA | 65.9 | 68.5 | 69.7 | deg | extracted, run E |
-| phase margin | no load, 20 pF at vout | 46.7 | 48.3 | 51.2 | deg | extracted, run E |
-| gain margin | no load | 11.5 | 11.8 | 12.6 | dB | extracted, run E |
-| gain margin | 1 mA | 11.0 | 11.0 | 12.9 | dB | extracted, run E |
-| gain margin | 5 mA | 11.6 | 11.6 | 13.8 | dB | extracted, run E |
-| gain margin | 1 mA, 20 pF at vout | 10.9 | 10.9 | 12.7 | dB | extracted, run E |
-| gain margin | 5 mA, pull-down held at half its current | 12.2 | 12.2 | 13.3 | dB | extracted, run E |
-| load-step excursion | 0.5 to 5 mA and back, 1 us edges | 42.9 | 50.0 | 56.9 | mV | extracted, run E |
-| load-step excursion | as above, 20 pF at vout | 42.7 | 50.4 | 57.1 | mV | extracted, run E |
-| ringing after a load edge | from 10 us after each edge, 1 us windows | 0.00000561 | 0.00000785 | 0.00000785 | mV | extracted, run E |
-| ringing after start-up | from 10 us after the clamp's release, 1 us windows | 0.000992 | 0.00256 | 0.00643 | mV | extracted, run E |
+| supply rejection | 10 kHz, 5 mA | 41.4 | 43.5 | 45.2 | dB | extracted, run E |
+| supply rejection of the model | 10 kHz, 5 mA | 41.7 | 43.8 | 45.4 | dB | model, run E |
+| model less transistors, supply rejection | 10 kHz, 5 mA | 0.236 | 0.236 | 0.340 | dB | model, run E |
+| phase margin | no load | 58.1 | 59.7 | 62.4 | deg | extracted, run E |
+| phase margin | 1 mA | 66.6 | 69.1 | 70.3 | deg | extracted, run E |
+| phase margin | 5 mA | 67.3 | 69.8 | 70.9 | deg | extracted, run E |
+| phase margin | no load, 20 pF at vout | 55.1 | 56.4 | 58.9 | deg | extracted, run E |
+| gain margin | no load | 8.97 | 9.44 | 10.5 | dB | extracted, run E |
+| gain margin | 1 mA | 11.5 | 11.5 | 13.5 | dB | extracted, run E |
+| gain margin | 5 mA | 12.1 | 12.1 | 14.4 | dB | extracted, run E |
+| gain margin | 1 mA, 20 pF at vout | 11.4 | 11.4 | 13.2 | dB | extracted, run E |
+| gain margin | 5 mA, pull-down held at half its current | 12.7 | 12.7 | 13.8 | dB | extracted, run E |
+| load-step excursion | 0.5 to 5 mA and back, 1 us edges | 43.8 | 51.1 | 58.2 | mV | extracted, run E |
+| load-step excursion | as above, 20 pF at vout | 43.6 | 51.4 | 58.5 | mV | extracted, run E |
+| ringing after a load edge | from 10 us after each edge, 1 us windows | 0.00000565 | 0.00000819 | 0.00000819 | mV | extracted, run E |
+| ringing after start-up | from 10 us after the clamp's release, 1 us windows | 0.000991 | 0.00255 | 0.00643 | mV | extracted, run E |
 | output less vref | no load, 3 sigma of mismatch | -1.20 | 1.21 | 4.95 | mV | extracted, run E |
 | output less vref | 5 mA, 3 sigma of mismatch | -4.52 | 0.930 | 4.70 | mV | extracted, run E |
 | output error after start-up | 0 and 5 mA, no mismatch | 1.32 | 1.32 | 2.54 | mV | extracted, run E |
@@ -103,15 +103,15 @@ With chop high and chop_clk running, ldo_chop runs beside the amplifier. Its row
 
 | parameter | conditions | min | typ | max | unit | source |
 |---|---|---|---|---|---|---|
-| amplifier 1/f corner, chopped | amplifier alone, gate held at its 5 mA level, estimate | 0.505 | 0.573 | 0.899 | kHz | extracted core, run E |
+| amplifier 1/f corner, chopped | amplifier alone, gate held at its 5 mA level, estimate | 0.505 | 0.573 | 0.898 | kHz | extracted core, run E |
 | integrated output noise, chopped | 100 Hz to 100 kHz, 5 mA, estimate; tt only | - | 12.5 | - | uVrms | extracted core, run E |
-| phase margin, chopped | no load, choppers held; tt only | - | 51.5 | - | deg | extracted core, run E |
-| gain margin, chopped | no load, choppers held; tt only | - | 11.8 | - | dB | extracted core, run E |
+| phase margin, chopped | no load, choppers held; tt only | - | 59.6 | - | deg | extracted core, run E |
+| gain margin, chopped | no load, choppers held; tt only | - | 9.45 | - | dB | extracted core, run E |
 | output less vref, chopped | 5 mA, clock running, no mismatch; tt only | - | 1.26 | - | mV | extracted core, run E |
-| ripple at vout | 5 mA, 610 kHz clock, 20 periods less the trend; tt only | - | 51.9 | - | uV | extracted core, run E |
-| shift from charge injection | 5 mA, clocked against held phases; tt only | - | 1.04 | - | mV | extracted core, run E |
+| ripple at vout | 5 mA, 610 kHz clock, 20 periods less the trend; tt only | - | 52.4 | - | uV | extracted core, run E |
+| shift from charge injection | 5 mA, clocked against held phases; tt only | - | 1.05 | - | mV | extracted core, run E |
 | input current, chopped | no load, clock running, bleed included; tt only | - | 146 | - | uA | extracted core, run E |
-| vout excursion at a mode change | chop toggled, clock stopped and restarted, 5 mA; tt only | - | 7.65 | - | mV | extracted core, run E |
+| vout excursion at a mode change | chop toggled, clock stopped and restarted, 5 mA; tt only | - | 7.28 | - | mV | extracted core, run E |
 
 The long sweeps on the model (PSRR and noise from 10 Hz to 10 MHz, vin ripple in the time domain, load-step trains) are in the guide Model sweeps, with their own runs.
 
@@ -119,9 +119,9 @@ The long sweeps on the model (PSRR and noise from 10 Hz to 10 MHz, vin ripple in
 
 All at tt with the core extracted, from `make curves`, which runs the benches through `signoff sim` and draws them with scripts/plot_curves.tcl; each plot names its run below it.
 
-- The supply rejection falls from 70 dB at 100 Hz to 44 dB at 10 kHz and is gone above the loop's crossover, near 2 MHz. Near 10 MHz vout carries about 3.5 times the ripple on vin (-11 dB), so keep the supply clean there.
+- The supply rejection falls from 70 dB at 100 Hz to 43.5 dB at 10 kHz and is gone above the loop's crossover, near 2 MHz. Near 10 MHz vout carries about 3.5 times the ripple on vin (-11 dB), so keep the supply clean there.
 - Below the filter's pole, about 1.2 kHz, the output noise density is the filter resistor's, about 0.2 uV/sqrt(Hz); above it the density falls to the amplifier's white level, about 25 nV/sqrt(Hz), with its 1/f noise between.
-- The loop gain crosses 0 dB near 1.4 MHz at no load and 1.7 MHz at load. The nulling resistance follows the load, so above the crossover the gain keeps falling and is about 11 dB below 0 dB where the phase passes -180 degrees, at every load; the key gives both margins.
+- The loop gain crosses 0 dB near 1.6 MHz at every load. The nulling resistance follows the load, so above the crossover the gain keeps falling and is 9 dB (no load) to 12 dB (5 mA) below 0 dB where the phase passes -180 degrees; the key gives both margins.
 - At start-up, vout stays at 0 V until the start-up clamp lets go, about 0.2 ms after vin, then follows the filtered reference and settles within 15 mV by 0.61 ms at tt.
 
 | | |
@@ -138,8 +138,8 @@ Layouts of the drawn cells, from `make layout-pictures`:
 
 ## Application
 
-- **vsense.** Tie vsense to vout at the load, with its own wire, so the loop regulates where the current is drawn. Left open, a pull-up of about 0.2 uA on vsense turns the pass device off: in the case dr9_vsense_open of `make crossings` (schematic) vout is under 0.1 mV at 1 ms, after a peak of up to 348 mV during the input ramp, before the bias runs.
-- **Load capacitance.** vout carries 100 pF on chip. You may add up to 20 pF at the load: the phase margin and the load step above are also signed off with 20 pF. Do not add a large capacitor outside: the loop is compensated for its own output capacitance.
+- **vsense.** Tie vsense to vout at the load, with its own wire, so the loop regulates where the current is drawn. Left open, a pull-up of about 0.2 uA on vsense turns the pass device off: in the case dr9_vsense_open of `make crossings` (schematic) vout is under 0.1 mV at 1 ms, after a peak of up to 352 mV during the input ramp, before the bias runs.
+- **Load capacitance.** vout carries 100 pF on chip. You may add up to 20 pF at the load: the phase margin and the load step above are also signed off with 20 pF. The phase margin with 20 pF is least at no load, -40 C and low passives, a crossing that the five corners do not reach: 46.7 degrees at sf and 1.6 V, and the gain margin over those crossings is 8.3 dB or more (extracted, `signoff run signoff/bohea_rail_low_passives.toml`). Do not add a large capacitor outside: the loop is compensated for its own output capacitance.
 - **Reference.** Drive vref from a 1.2 V source of at most 10 kOhm. The filter's 2 MOhm sets a time constant of about 130 us, so vout follows a step of vref slowly; start-up takes up to 0.75 ms.
 - **Supply.** The input current at no load is mostly the bleed, 98 uA at tt; the bias and the amplifier draw about 26 uA, and ldo_chop about 22 uA more while the chopped mode runs. The table above gives both modes' figures.
 - **Chopped mode.** Drive chop and chop_clk from 1.8 V logic. chop_clk may start and stop at any time: ldo_chop returns to rest within 4 us to 10 us of the last clock edge, and starts again on the next edges, so you never get the chopped mode without its clock. Tie both low if you do not use the chopped mode; the regulator is then exactly the continuous one.
@@ -148,11 +148,11 @@ Layouts of the drawn cells, from `make layout-pictures`:
 
 Every item still open in the sign-off, with its best figure and reason, as signoff/pending lists it:
 
-- `bohea_rail:spec:chopped_ripple`: chopped mode at tt, schematic of ldo_chop: 51.9 uV peak-to-peak less the trend against 20 uV. Supply spikes from the timing section's edges and a sawtooth of about 12 uV from the input switches' net charge on ref_f remain after three attempts (make-before-break choppers, a filtered timing supply, ref- and fb-side dummies), recorded in the note "Chopped-mode ripple"
-- `bohea_rail:spec:chopped_injection_shift`: chopped mode at tt, schematic of ldo_chop: the clocked mean sits 1.04 mV from the held phases' mean against the 1 mV budget; the input switches leave about 0.5 fC on ref_f at each edge, which the 2.2 MOhm filter resistor turns into the shift (note "Chopped-mode ripple")
+- `bohea_rail:spec:chopped_ripple`: chopped mode at tt, schematic of ldo_chop: 52.4 uV peak-to-peak less the trend against 20 uV. Supply spikes from the timing section's edges and a sawtooth of about 12 uV from the input switches' net charge on ref_f remain after three attempts (make-before-break choppers, a filtered timing supply, ref- and fb-side dummies), recorded in the note "Chopped-mode ripple"
+- `bohea_rail:spec:chopped_injection_shift`: chopped mode at tt, schematic of ldo_chop: the clocked mean sits 1.05 mV from the held phases' mean against the 1 mV budget; the input switches leave about 0.5 fC on ref_f at each edge, which the 2.2 MOhm filter resistor turns into the shift (note "Chopped-mode ripple")
 - `chopped_corners`: the chopped mode's own rows (output noise, phase and gain margin, output error, ripple, injection shift, mode change) run at tt only; its 1/f corner runs at the five corners. The clocked transient at the other corners is not run yet
 - `chopped_accuracy`: accuracy over mismatch in the chopped mode (each sample's error as the mean of its two held phases, Design review of the architecture, finding CR5) and the clocked mismatch set as a make target are not built yet
 - `chop_layout`: ldo_chop is a schematic only: its layout, DRC, LVS and extracted runs are not drawn yet, and its noise estimate reads the schematic's device names, which an extracted netlist would renumber
-- `vin_dip`: outside CI, on the schematic: design-review case DR7 with vin dipping to 1.3 V overshoots by 359.5 mV at ss_cold_low, 395.6 mV at sf_cold_low and 132.4 mV at ff_passives_high against 120 mV; the release replica cannot tell 1.3 V from 1.6 V at sf_cold under mismatch, three attempts are in the note "Input dip at the cold corners"
+- `vin_dip`: outside CI, on the schematic: design-review case DR7 with vin dipping to 1.3 V overshoots by 368.5 mV at ss_cold_low, 396.0 mV at sf_cold_low and 144.0 mV at ff_passives_high against 120 mV; the release replica cannot tell 1.3 V from 1.6 V at sf_cold under mismatch, three attempts are in the note "Input dip at the cold corners"
 
 The stretch goals that are printed but gate nothing: the supply rejection stretch of 46 dB is missed (worst corner in the table above); the noise stretch of 15 uVrms is met.

@@ -65,50 +65,51 @@ signoff marks the extracted run's rows "met on the schematic" because three of t
 |---|---|---|---|---|---|---|---|
 | integrated output noise, 100 Hz to 100 kHz, at 5 mA, core extracted | at most 30 | uVrms | 14.623 | fast_hot | 14.633 | fast_hot | met on the schematic |
 | stretch goal for the integrated output noise | at most 15 | uVrms | 14.623 | fast_hot | 14.633 | fast_hot | met on the schematic (stretch) |
-| supply rejection at 10 kHz and 5 mA, core extracted | at least 40 | dB | 41.898 | sf_cold | 41.844 | slow_cold | met on the schematic |
-| stretch goal for the supply rejection at 10 kHz | at least 46 | dB | 41.898 | sf_cold | 41.844 | slow_cold | missed on the schematic (stretch) |
-| regulation loop phase margin at 0, 1 and 5 mA | at least 45 | deg | 52.37 | sf_cold iload=0.0 | 49.632 | sf_cold iload=0.0 | met on the schematic |
-| largest output excursion for a 0.5 mA to 5 mA load step with 1 us edges, both directions | at most 120 | mV | 56.991 | sf_cold | 56.923 | slow_cold | met on the schematic |
+| supply rejection at 10 kHz and 5 mA, core extracted | at least 40 | dB | 41.45 | sf_cold | 41.41 | slow_cold | met on the schematic |
+| stretch goal for the supply rejection at 10 kHz | at least 46 | dB | 41.45 | sf_cold | 41.41 | slow_cold | missed on the schematic (stretch) |
+| regulation loop phase margin at 0, 1 and 5 mA | at least 45 | deg | 61.031 | sf_cold iload=0.0 | 58.119 | sf_cold iload=0.0 | met on the schematic |
+| largest output excursion for a 0.5 mA to 5 mA load step with 1 us edges, both directions | at most 120 | mV | 58.268 | sf_cold | 58.244 | slow_cold | met on the schematic |
 | output minus reference at no load, untrimmed, 3 sigma of mismatch | at least -15, at most 15 | mV | 4.6066 | sf_cold, 3sigma of 40 samples | 4.9532 | sf_cold, 3sigma of 40 samples | met on the schematic |
 | output minus reference at 5 mA, untrimmed, 3 sigma of mismatch | at least -15, at most 15 | mV | 4.3593 | sf_cold, 3sigma of 40 samples | 4.7036 | sf_cold, 3sigma of 40 samples | met on the schematic |
-| input current with no load, bleed included, taken from a transient | at most 150 | uA | 124.55 | tt | 124.52 | tt | met on the schematic |
-| error amplifier input-referred 1/f corner | at most 10 | kHz | 6.3511 | fast_hot | 6.2815 | fast_hot | met on the schematic |
-| error amplifier's input-referred 1/f corner in the chopped mode, an estimate from .noise with the choppers held, since ngspice has no periodic noise analysis | at most 1 | kHz | 0.93889 | slow_cold | 0.89856 | slow_cold | met on the schematic |
+| input current with no load, bleed included, taken from a transient | at most 150 | uA | 124.53 | tt | 124.5 | tt | met on the schematic |
+| error amplifier input-referred 1/f corner | at most 10 | kHz | 6.3504 | fast_hot | 6.2811 | fast_hot | met on the schematic |
+| error amplifier's input-referred 1/f corner in the chopped mode, an estimate from .noise with the choppers held, since ngspice has no periodic noise analysis | at most 1 | kHz | 0.93876 | slow_cold | 0.89843 | slow_cold | met on the schematic |
 | load gm over input pair gm, each load device weighted as in the amplifier's noise equation | at most 0.333 |  | 0.26534 | sf_cold | 0.26497 | slow_cold | met on the schematic |
 | time from the start of the input ramp until the reference current is within 10% of its final value | at most 20 | us | 8.4226 | sf_cold | 8.8115 | sf_cold | met |
 | reference current at the end of the start-up run, which rules out the zero-current state | at least 1 | uA | 1.7667 | sf_cold | 1.7752 | sf_cold | met |
-| time from the start of the input ramp until the output is within 15 mV of its final value | at most 2000 | us | 743.19 | sf_cold | 742.66 | sf_cold | met on the schematic |
+| time from the start of the input ramp until the output is within 15 mV of its final value | at most 2000 | us | 743.1 | sf_cold | 742.58 | sf_cold | met on the schematic |
 | largest output excursion above its final value during start-up | at most 120 | mV | 0.001 | fs_hot | 0.001 | fast_hot | met on the schematic |
 | largest output error from the reference at 0 mA and 5 mA after start-up | at most 15 | mV | 1.316 | tt | 1.3211 | tt | met on the schematic |
-| largest output error from the reference at 0 mA and 5 mA after start-up | at most 15 | mV | 2.4593 | sf_cold | 2.5398 | sf_cold | met on the schematic |
+| largest output error from the reference at 0 mA and 5 mA after start-up | at most 15 | mV | 2.4594 | sf_cold | 2.5399 | sf_cold | met on the schematic |
 | noise integrator on a lone kit RC against kT/C | at least -5, at most 5 | % | -0.0063698 | fs_hot | -0.0063698 | fs_hot | met |
-| Verilog-A model PSRR at 10 kHz minus the transistors' | at least -2, at most 2 | dB | 0.378 | sf_cold | 0.3306 | sf_cold | met on the schematic |
-| regulation loop gain margin at 0, 1 and 5 mA, the least over every frequency where the phase passes -180 degrees | at least 6 | dB | 10.861 | tt iload=0.001 | 11.03 | tt iload=0.001 | met on the schematic |
-| gain margin with the largest load capacitance that the datasheet allows, 20 pF | at least 6 | dB | 10.905 | tt cload=2e-11 iload=0.001 | 10.869 | tt cload=2e-11 iload=0.001 | met on the schematic |
-| gain margin with the pull-down held at half its largest current by a current into the pass gate, so its own gain is in the loop (Design review of the architecture, finding CR4) | at least 6 | dB | 11.854 | tt iload=0.001 pulldown_hold=1 | 11.537 | fs_hot iload=0.001 pulldown_hold=1 | met on the schematic |
-| gain margin at no load with the pull-down held at half its largest current | at least 6 | dB | 13.053 | tt iload=0.0 pulldown_hold=1 | 11.477 | tt iload=0.0 pulldown_hold=1 | met on the schematic |
-| largest detrended peak-to-peak of vout over any 1 us window from 10 us after the start-up clamp's release and after the 5 mA load step | at most 2 | mV | 0.0068915 | fast_hot | 0.0064273 | fast_hot | met on the schematic |
-| start-up ringing when vref is up before vin ramps, so the filter is already charged | at most 2 | mV | 0.0063112 | fast_hot precharge=1 | 0.005882 | fast_hot precharge=1 | met on the schematic |
-| largest detrended peak-to-peak of vout over any 1 us window from 10 us after each load edge | at most 2 | mV | 7.9e-06 | tt | 7.845e-06 | tt | met on the schematic |
-| load step ringing with the largest load capacitance that the datasheet allows, 20 pF | at most 2 | mV | 7.39e-06 | tt cload=2e-11 | 6.974e-06 | tt cload=2e-11 | met on the schematic |
-| phase margin with the largest load capacitance that the datasheet allows, 20 pF | at least 45 | deg | 49.344 | sf_cold cload=2e-11 iload=0.0 | 46.703 | sf_cold cload=2e-11 iload=0.0 | met on the schematic |
-| load step with the largest load capacitance that the datasheet allows, 20 pF | at most 120 | mV | 57.221 | sf_cold cload=2e-11 | 57.146 | slow_cold cload=2e-11 | met on the schematic |
+| Verilog-A model PSRR at 10 kHz minus the transistors' | at least -2, at most 2 | dB | 0.384 | sf_cold | 0.3404 | sf_cold | met on the schematic |
+| regulation loop gain margin at 0, 1 and 5 mA, the least over every frequency where the phase passes -180 degrees | at least 6 | dB | 9.4225 | fast_hot iload=0.0 | 8.9748 | fast_hot iload=0.0 | met on the schematic |
+| gain margin with the largest load capacitance that the datasheet allows, 20 pF | at least 6 | dB | 10.597 | fast_hot cload=2e-11 iload=0.0 | 10.058 | fast_hot cload=2e-11 iload=0.0 | met on the schematic |
+| gain margin with the pull-down held at half its largest current by a current into the pass gate, so its own gain is in the loop (Design review of the architecture, finding CR4) | at least 6 | dB | 12.334 | tt iload=0.001 pulldown_hold=1 | 12.132 | fs_hot iload=0.001 pulldown_hold=1 | met on the schematic |
+| gain margin at no load with the pull-down held at half its largest current | at least 6 | dB | 10.924 | tt iload=0.0 pulldown_hold=1 | 10.053 | tt iload=0.0 pulldown_hold=1 | met on the schematic |
+| largest detrended peak-to-peak of vout over any 1 us window from 10 us after the start-up clamp's release and after the 5 mA load step | at most 2 | mV | 0.0068899 | fast_hot | 0.0064252 | fast_hot | met on the schematic |
+| start-up ringing when vref is up before vin ramps, so the filter is already charged | at most 2 | mV | 0.0063089 | fast_hot precharge=1 | 0.0058848 | fast_hot precharge=1 | met on the schematic |
+| largest detrended peak-to-peak of vout over any 1 us window from 10 us after each load edge | at most 2 | mV | 8.004e-06 | tt | 8.191e-06 | tt | met on the schematic |
+| load step ringing with the largest load capacitance that the datasheet allows, 20 pF | at most 2 | mV | 7.815e-06 | tt cload=2e-11 | 7.624e-06 | tt cload=2e-11 | met on the schematic |
+| phase margin with the largest load capacitance that the datasheet allows, 20 pF | at least 45 | deg | 57.849 | sf_cold cload=2e-11 iload=0.0 | 55.065 | sf_cold cload=2e-11 iload=0.0 | met on the schematic |
+| load step with the largest load capacitance that the datasheet allows, 20 pF | at most 120 | mV | 58.486 | sf_cold cload=2e-11 | 58.456 | slow_cold cload=2e-11 | met on the schematic |
 | start-up overshoot when vref is up before vin ramps, so the filter is already charged | at most 120 | mV | 0.001 | fs_hot precharge=1 | 0.001 | fast_hot precharge=1 | met on the schematic |
-| Verilog-A model PSRR at 10 kHz and 5 mA, held to the psrr row's limit | at least 40 | dB | 42.248 | slow_cold | 42.079 | slow_cold | met on the schematic |
-| integrated output noise from 100 Hz to 100 kHz at 5 mA in the chopped mode, an estimate from .noise with the choppers held, with the input chopper's switched-capacitor noise on the filter | at most 30 | uVrms | 12.482 | tt | 12.5 | tt | met on the schematic |
-| phase margin at 0, 1 and 5 mA in the chopped mode, with the choppers held and the nulling path in the loop | at least 45 | deg | 54.123 | tt chopped=1 iload=0.0 | 51.455 | tt chopped=1 iload=0.0 | met on the schematic |
-| gain margin at 0, 1 and 5 mA in the chopped mode, with the choppers held and the nulling path in the loop | at least 6 | dB | 10.905 | tt chopped=1 iload=0.001 | 11.098 | tt chopped=1 iload=0.001 | met on the schematic |
-| distance of vout's mean from vref at 5 mA with the clock running | at most 15 | mV | 1.251 | tt iload=0.005 | 1.258 | tt iload=0.005 | met on the schematic |
-| peak-to-peak of vout less its trend over 20 clock periods at 5 mA with the clock running, edges included | at most 20 | uV | 55.099 | tt iload=0.005 | 51.94 | tt iload=0.005 | missed on the schematic |
-| shift of vout's clocked mean from the mean of the two held phases, the switches' charge injection, at 5 mA | at most 1 | mV | 1.0394 | tt iload=0.005 | 1.0396 | tt iload=0.005 | missed on the schematic |
+| Verilog-A model PSRR at 10 kHz and 5 mA, held to the psrr row's limit | at least 40 | dB | 41.823 | slow_cold | 41.664 | slow_cold | met on the schematic |
+| integrated output noise from 100 Hz to 100 kHz at 5 mA in the chopped mode, an estimate from .noise with the choppers held, with the input chopper's switched-capacitor noise on the filter | at most 30 | uVrms | 12.484 | tt | 12.503 | tt | met on the schematic |
+| phase margin at 0, 1 and 5 mA in the chopped mode, with the choppers held and the nulling path in the loop | at least 45 | deg | 62.547 | tt chopped=1 iload=0.0 | 59.595 | tt chopped=1 iload=0.0 | met on the schematic |
+| gain margin at 0, 1 and 5 mA in the chopped mode, with the choppers held and the nulling path in the loop | at least 6 | dB | 10.158 | tt chopped=1 iload=0.0 | 9.4523 | tt chopped=1 iload=0.0 | met on the schematic |
+| distance of vout's mean from vref at 5 mA with the clock running | at most 15 | mV | 1.258 | tt iload=0.005 | 1.265 | tt iload=0.005 | met on the schematic |
+| peak-to-peak of vout less its trend over 20 clock periods at 5 mA with the clock running, edges included | at most 20 | uV | 54.929 | tt iload=0.005 | 52.432 | tt iload=0.005 | missed on the schematic |
+| shift of vout's clocked mean from the mean of the two held phases, the switches' charge injection, at 5 mA | at most 1 | mV | 1.0394 | tt iload=0.005 | 1.0496 | tt iload=0.005 | missed on the schematic |
 | input current at no load, bleed included, with the clock running | at most 150 | uA | 146.31 | tt iload=0.0 | 146.27 | tt iload=0.0 | met on the schematic |
-| largest vout excursion at 5 mA when chop rises and falls and when the clock stops and restarts, against the load-step row's limit | at most 120 | mV | 6.146 | tt | 7.648 | tt | met on the schematic |
+| largest vout excursion at 5 mA when chop rises and falls and when the clock stops and restarts, against the load-step row's limit | at most 120 | mV | 5.869 | tt | 7.281 | tt | met on the schematic |
 
-Every row that held on the schematic holds extracted, and the two chopped-mode rows that miss on the schematic, ripple and injection shift, miss extracted too. Three moved by more than a few percent:
+Every row that held on the schematic holds extracted, and the two chopped-mode rows that miss on the schematic, ripple and injection shift, miss extracted too. These moved by more than a few percent:
 
-- Phase margin falls 2.7 degrees at sf_cold with no load (2.6 degrees with 20 pF), and 2.7 degrees in the chopped mode at tt. In schematic runs of the stability bench at sf_cold with the extracted grounded capacitance added inside ldo_ea one net at a time, made when the core was first drawn, fold cost 1.0 degree and mirror 0.7; all six of fold, mirror, tail, ref, fb and gate together cost 1.7. The rest was not traced to one net.
-- The gain margin with the pull-down held at half its current falls 1.6 dB at tt with no load, to 11.5 dB. It was not traced to one net.
-- The chopped mode's ripple reads 55.1 uV on the schematic and 51.9 uV extracted; both miss the 20 uV row (note "Chopped-mode ripple").
+- Phase margin falls 2.9 degrees at sf_cold with no load (2.8 degrees with 20 pF), and 3.0 degrees in the chopped mode at tt. In schematic runs of the stability bench at sf_cold with the extracted grounded capacitance added inside ldo_ea one net at a time, made when the core was first drawn, fold cost 1.0 degree and mirror 0.7; all six of fold, mirror, tail, ref, fb and gate together cost 1.7. The rest was not traced to one net.
+- The gain margin falls 0.4 dB at fast_hot with no load, to 9.0 dB, 0.9 dB with the pull-down held at tt and no load, to 10.1 dB, and 0.7 dB in the chopped mode at tt, to 9.5 dB. It was not traced to one net.
+- The excursion at a mode change grows from 5.9 mV to 7.3 mV, against 120 mV.
+- The chopped mode's ripple reads 54.9 uV on the schematic and 52.4 uV extracted; both miss the 20 uV row (note "Chopped-mode ripple").
 
 ## Planted faults
 

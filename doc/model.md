@@ -34,21 +34,21 @@ The compensation network is found from the gate's admittance y and the inner nod
 
 ## Agreement with the transistors
 
-The row model_psrr holds the model within 2 dB of the transistors at 10 kHz and 5 mA at every corner, and the own row model_psrr_level holds the model's PSRR to the psrr row's 40 dB. Figures from `signoff sim signoff/bohea_rail.toml model_psrr --corner CORNER -j 2 --out DIR`, one run a corner (model, with its block runs on ldo_ea and ldo_bias extracted and ldo_filter and ldo_pass as schematics). The Rz column gives the zero resistance that those block runs read at no load, 1 mA and 5 mA, which the law meets exactly; a and G_ref are the law's exponent and conductance at 5 mA.
+The row model_psrr holds the model within 2 dB of the transistors at 10 kHz and 5 mA at every corner, and the own row model_psrr_level holds the model's PSRR to the psrr row's 40 dB. Figures from the model_psrr bench of `signoff run signoff/bohea_rail.toml` (model, with its block runs on ldo_ea and ldo_bias extracted and ldo_filter and ldo_pass as schematics); `signoff sim signoff/bohea_rail.toml model_psrr --corner CORNER --out DIR` runs one corner alone. The Rz column gives the zero resistance that those block runs read at no load, 1 mA and 5 mA, which the law meets exactly; a and G_ref are the law's exponent and conductance at 5 mA.
 
 | corner | model PSRR (dB) | transistors (dB) | error_db | gm (uS) | ro (MOhm) | Cc (pF) | Rz at 0 / 1 / 5 mA (kOhm) | a | G_ref (mS) | Cout (pF) | bleed (uA) | gate at 5 mA (V) | slewing up / down (uA) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 44.15 | 44.05 | 0.10 | 128.2 | 7.72 | 11.00 | 4.293 / 0.718 / 0.273 | 0.673 | 3.426 | 101.9 | 120.4 | 0.775 | 9.4 / 5.5 |
-| slow_cold | 42.08 | 41.90 | 0.18 | 108.5 | 7.77 | 12.29 | 4.678 / 0.684 / 0.337 | 0.492 | 2.753 | 114.3 | 87.5 | 0.427 | 5.5 / 3.7 |
-| fast_hot | 45.80 | 45.80 | 0.01 | 144.4 | 3.12 | 9.76 | 3.932 / 0.787 / 0.284 | 0.725 | 3.264 | 90.1 | 172.9 | 1.164 | 14.5 / 17.3 |
-| sf_cold | 42.35 | 42.03 | 0.33 | 108.1 | 7.51 | 12.29 | 4.755 / 0.691 / 0.390 | 0.399 | 2.352 | 114.3 | 85.4 | 0.390 | 4.8 / 3.7 |
-| fs_hot | 45.72 | 45.71 | 0.01 | 145.2 | 2.32 | 9.76 | 3.870 / 0.797 / 0.290 | 0.724 | 3.192 | 90.2 | 177.6 | 1.196 | 14.3 / 19.7 |
+| tt | 43.76 | 43.52 | 0.24 | 128.2 | 7.72 | 11.60 | 6.647 / 0.756 / 0.279 | 0.667 | 3.434 | 101.8 | 98.5 | 0.775 | 9.4 / 5.5 |
+| slow_cold | 41.66 | 41.41 | 0.25 | 108.5 | 7.77 | 12.96 | 7.240 / 0.715 / 0.345 | 0.486 | 2.756 | 114.3 | 71.6 | 0.427 | 5.5 / 3.7 |
+| fast_hot | 45.44 | 45.17 | 0.27 | 144.4 | 3.11 | 10.30 | 6.095 / 0.838 / 0.291 | 0.719 | 3.275 | 90.0 | 141.5 | 1.165 | 14.5 / 17.3 |
+| sf_cold | 41.92 | 41.58 | 0.34 | 108.1 | 7.51 | 12.96 | 7.359 / 0.723 / 0.402 | 0.395 | 2.354 | 114.2 | 69.9 | 0.390 | 4.8 / 3.7 |
+| fs_hot | 45.36 | 45.07 | 0.30 | 145.2 | 2.31 | 10.30 | 5.999 / 0.850 / 0.297 | 0.718 | 3.204 | 90.1 | 145.3 | 1.197 | 14.3 / 19.7 |
 
-Each corner's card is in `DIR/spec/model_psrr/CORNER/model_parameters.spice` (in a full `signoff run`, `build/signoff/bohea_rail/spec/model_psrr/CORNER/`), beside the block decks and logs that made it. Beyond 10 kHz and 5 mA, the guide Model sweeps sets the model beside the transistors at no load (within 1.87 dB, worst at fs_hot) and in output noise (0.70 to 1.03 uVrms below the transistors, which the noise the model leaves out accounts for).
+Each corner's card is in `DIR/spec/model_psrr/CORNER/model_parameters.spice` (in a full `signoff run`, `build/signoff/bohea_rail/spec/model_psrr/CORNER/`), beside the block decks and logs that made it. Beyond 10 kHz and 5 mA, the guide Model sweeps sets the model beside the transistors at no load (within 2.35 dB, worst at fs_hot) and in output noise (0.70 to 1.03 uVrms below the transistors, which the noise the model leaves out accounts for).
 
-Over load, the model's loop is stable at every corner: broken at vsense, it keeps 69 degrees of phase margin or more and 53 dB of gain margin or more at 0, 1 and 5 mA, with and without 20 pF at vout, and a load step from no load to 0.05, 0.5 or 5 mA settles to under 1 uV peak-to-peak within 25 us at tt, slow_cold and sf_cold. The same step from 0.5 mA to 5 mA with 1 us edges as the loadstep bench moves the model's output by 39.8 mV at tt, the transistors' by 48.0 mV (`signoff sim signoff/bohea_rail.toml loadstep --corner tt`). The margins are wider than the transistors' (see What the model leaves out).
+Over load, the model's loop is stable at every corner: broken at vsense, it keeps 71.9 degrees of phase margin or more at 0, 1 and 5 mA, with and without 20 pF at vout, and 51.8 dB of gain margin or more at 0 and 1 mA, while at 5 mA its phase never passes -180 degrees below 1 GHz, and after a load step from no load to 0.05, 0.5 or 5 mA its output stays within 1 uV of its final value from 25 us after the step at tt, slow_cold and sf_cold. The same step from 0.5 mA to 5 mA with 1 us edges as the loadstep bench moves the model's output by 41.8 mV at tt, the transistors' by 51.1 mV (loadstep in `signoff run signoff/bohea_rail.toml`). The model's figures in this paragraph come from ngspice runs of the model with each corner's card from that run, outside the project's benches. The margins are wider than the transistors' (see What the model leaves out).
 
-The planted fault fourfold_compensation_capacitor places Cc as four units (about 44 pF). The pass block's run reads Cc four times larger (39.0 pF at fs_hot against 9.76 pF), the model's PSRR at 10 kHz falls to 30.6 to 35.0 dB and the transistors' to 30.2 to 34.5 dB, and both psrr and model_psrr_level fail (run E, faults check). With the zero's law over load, the same patch applied to a copy of the project reads Cc as 43.99 pF at tt, and the model gives 32.96 dB against the transistors' 32.53 dB (`signoff sim signoff/bohea_rail.toml model_psrr --corner tt` in that copy), so model_psrr_level still fails.
+The planted fault fourfold_compensation_capacitor places Cc as four units (about 46 pF). The pass block's run reads Cc four times larger (41.2 pF at fs_hot against 10.30 pF), the model's PSRR at 10 kHz falls to 30.1 to 34.5 dB and the transistors' to 29.7 to 34.1 dB, and both psrr and model_psrr_level fail (faults check of `signoff run signoff/bohea_rail.toml --only faults`). At tt the copy reads Cc as 46.39 pF, and the model gives 32.51 dB against the transistors' 32.06 dB.
 
 ## What the model leaves out
 
@@ -56,7 +56,7 @@ The planted fault fourfold_compensation_capacitor places Cc as four units (about
 - vbn as a node: the bias's supply transfer is taken at 10 kHz and folded into the gate's and the bleed's supply currents, so it is right near 10 kHz and approximate far from it.
 - The noise of the pass device, the bleed and the bias, which the loop suppresses at 5 mA.
 - The pass device's leakage with its gate at vin, and the start-up clamp and its timer: the model starts up through its soft gate ceiling, not as the circuit does.
-- Rz between the three loads. The law meets the block runs at no load, 1 mA and 5 mA, but below about 0.5 mA it reads Rz lower than the circuit, whose replica diode stays nearly off below about 0.1 mA. At tt, pass_block.sp run with middle_load_current at each load gives 3.98, 3.04, 2.06 and 1.14 kOhm at 50, 100, 200 and 500 uA, where the law gives 2.58, 2.09, 1.60 and 1.04 kOhm; at 2.5 mA the circuit gives 0.399 kOhm and the law 0.420 kOhm.
+- Rz between the three loads. The law meets the block runs at no load, 1 mA and 5 mA, but below about 0.5 mA it reads Rz lower than the circuit, whose replica diode stays nearly off below about 0.1 mA. At tt, pass_block.sp run with middle_load_current at each load gives 5.56, 3.81, 2.39 and 1.24 kOhm at 50, 100, 200 and 500 uA, where the law gives 3.23, 2.48, 1.82 and 1.13 kOhm; at 2.5 mA the circuit gives 0.410 kOhm and the law 0.432 kOhm.
 - The delay of the zero's control: the law follows the pass device's current at once, whereas the circuit's triode device follows it through the replica, the mirror and its own gate capacitance.
-- The amplifier's poles above the gate node. The model's gain matches the transistors' loop within about 1 dB up to 5 MHz at no load, but the transistors lose 13 degrees more phase at 1 MHz and pass -180 degrees near 5 MHz, which the model does not: at tt and no load, the stability bench gives a phase margin of 56.6 degrees and a gain margin of 11.1 dB, the model's loop, broken at vsense where the model draws no current, 73.8 degrees and 56.4 dB, its phase passing -180 degrees only at 88 MHz. Read the model's phase and gain margins as optimistic.
+- The amplifier's poles above the gate node. The model's gain matches the transistors' loop within about 1.1 dB up to 5 MHz at no load, but the transistors lose 13 degrees more phase at 1 MHz and pass -180 degrees near 4.7 MHz, which the model does not: at tt and no load, the stability bench gives a phase margin of 59.7 degrees and a gain margin of 9.4 dB, the model's loop, broken at vsense where the model draws no current, 76.7 degrees and 52.8 dB, its phase passing -180 degrees only at 63 MHz. Read the model's phase and gain margins as optimistic.
 - pass_drain_capacitance comes out at -0.09 to -0.19 pF: it is the device's source-to-drain transcapacitance as the kit's model gives it, not a physical capacitor, and it is small beside Cout.

@@ -26,11 +26,11 @@ Rejection from vin to vout, small-signal, at 10 kHz and over the sweep from 10 H
 
 | Corner | Model, 5 mA (dB) | Transistors, 5 mA (dB) | Model less transistors (dB) | Within 2 dB | Model, 0 mA (dB) | Transistors, 0 mA (dB) | Model less transistors (dB) | Transistors, 40 dB at 5 mA | Model least, 5 mA (dB) | Model least, 0 mA (dB) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 44.15 | 44.05 | 0.10 | yes | 44.29 | 44.11 | 0.18 | met | 0.2 at 10 MHz | 2.2 at 2.51 MHz |
-| slow_cold | 42.08 | 41.90 | 0.18 | yes | 42.32 | 41.99 | 0.33 | met | 0.2 at 10 MHz | 2.2 at 2 MHz |
-| fast_hot | 45.80 | 45.80 | 0.01 | yes | 45.87 | 44.51 | 1.36 | met | 0.2 at 10 MHz | 2.2 at 3.16 MHz |
-| sf_cold | 42.35 | 42.03 | 0.33 | yes | 42.62 | 42.12 | 0.51 | met | 0.4 at 10 MHz | 2.4 at 1.78 MHz |
-| fs_hot | 45.72 | 45.71 | 0.01 | yes | 45.74 | 43.87 | 1.87 | met | 0.2 at 10 MHz | 2.2 at 3.16 MHz |
+| tt | 43.76 | 43.52 | 0.24 | yes | 43.89 | 43.58 | 0.31 | met | 0.2 at 10 MHz | 3.2 at 2.51 MHz |
+| slow_cold | 41.66 | 41.41 | 0.25 | yes | 41.90 | 41.49 | 0.41 | met | 0.2 at 10 MHz | 3.1 at 2 MHz |
+| fast_hot | 45.44 | 45.17 | 0.27 | yes | 45.48 | 43.68 | 1.80 | met | 0.2 at 10 MHz | 3.1 at 3.16 MHz |
+| sf_cold | 41.92 | 41.58 | 0.34 | yes | 42.17 | 41.66 | 0.51 | met | 0.4 at 10 MHz | 3.3 at 1.78 MHz |
+| fs_hot | 45.36 | 45.07 | 0.30 | yes | 45.36 | 43.02 | 2.35 | met | 0.2 at 10 MHz | 3.1 at 3.16 MHz |
 
 ![Model supply rejection against frequency at every corner, 5 mA and 0 mA](model_sweeps_rejection.png)
 
@@ -43,10 +43,10 @@ Output noise density of the model at 5 mA from 10 Hz to 10 MHz (50 points a deca
 | Corner | Model (uVrms) | Transistors (uVrms) | Model less transistors (uVrms) | Model, 30 uVrms | Transistors, 30 uVrms |
 |---|---|---|---|---|---|
 | tt | 11.35 | 12.30 | -0.95 | met | met |
-| slow_cold | 9.88 | 10.66 | -0.77 | met | met |
-| fast_hot | 13.61 | 14.64 | -1.03 | met | met |
+| slow_cold | 9.88 | 10.65 | -0.77 | met | met |
+| fast_hot | 13.61 | 14.63 | -1.03 | met | met |
 | sf_cold | 9.87 | 10.63 | -0.76 | met | met |
-| fs_hot | 13.52 | 14.22 | -0.70 | met | met |
+| fs_hot | 13.52 | 14.21 | -0.70 | met | met |
 
 ![Model output noise density against frequency at every corner](model_sweeps_noise.png)
 
@@ -54,50 +54,50 @@ Output noise density of the model at 5 mA from 10 Hz to 10 MHz (50 points a deca
 
 ## Supply ripple
 
-A sine of 10 mV or 100 mV peak rides on the supply source at 5 mA, in a transient whose step is held to 1/200 of a period. Each run settles for a count of periods (4 at 1 kHz, 10 at 10 kHz, 50 at 100 kHz, 200 at 1 MHz) and is then measured over 4 whole periods. The input ripple is the peak-to-peak at the vin pin, after the source impedance, and the output ripple the peak-to-peak at vout over the same periods. The rejection is their ratio in dB, beside the model's small-signal figure at the same frequency and operating point. Every ripple run settled, its two halves differing by less than 1 %. The transient figure falls more than 1 dB from the small-signal one for tt at 1 MHz and 100 mV (-1.69 dB), slow_cold at 1 MHz and 100 mV (-2.49 dB), sf_cold at 1 kHz and 100 mV (-2.49 dB) and sf_cold at 1 MHz and 100 mV (-2.52 dB). At slow_cold, fast_hot, sf_cold and fs_hot the 100 mV ripple takes vin outside the input range of the corners, 1.6 V to 1.98 V.
+A sine of 10 mV or 100 mV peak rides on the supply source at 5 mA, in a transient whose step is held to 1/200 of a period. Each run settles for a count of periods (4 at 1 kHz, 10 at 10 kHz, 50 at 100 kHz, 200 at 1 MHz) and is then measured over 4 whole periods. The input ripple is the peak-to-peak at the vin pin, after the source impedance, and the output ripple the peak-to-peak at vout over the same periods. The rejection is their ratio in dB, beside the model's small-signal figure at the same frequency and operating point. Every ripple run settled, its two halves differing by less than 1 %. The transient figure falls more than 1 dB from the small-signal one for tt at 1 MHz and 100 mV (-1.73 dB), slow_cold at 1 MHz and 100 mV (-2.41 dB), sf_cold at 1 kHz and 100 mV (-2.35 dB) and sf_cold at 1 MHz and 100 mV (-2.44 dB). At slow_cold, fast_hot, sf_cold and fs_hot the 100 mV ripple takes vin outside the input range of the corners, 1.6 V to 1.98 V.
 
 | Corner | Frequency | Amplitude (mV peak) | vin ripple (mV pp) | vout ripple (uV pp) | Transient (dB) | Small-signal (dB) | Transient less small-signal (dB) | Settled |
 |---|---|---|---|---|---|---|---|---|
-| tt | 1 kHz | 10 | 20.0 | 34.5 | 55.27 | 55.27 | 0.00 | yes |
-| tt | 1 kHz | 100 | 200.0 | 344.9 | 55.27 | 55.27 | 0.00 | yes |
-| tt | 10 kHz | 10 | 20.0 | 124.0 | 44.15 | 44.15 | 0.00 | yes |
-| tt | 10 kHz | 100 | 200.0 | 1240.4 | 44.15 | 44.15 | 0.00 | yes |
-| tt | 100 kHz | 10 | 20.0 | 1132.3 | 24.94 | 24.94 | 0.00 | yes |
-| tt | 100 kHz | 100 | 200.0 | 11367.1 | 24.91 | 24.94 | -0.03 | yes |
-| tt | 1 MHz | 10 | 20.0 | 9865.3 | 6.14 | 6.16 | -0.02 | yes |
-| tt | 1 MHz | 100 | 200.1 | 119617.9 | 4.47 | 6.16 | -1.69 | yes |
-| slow_cold | 1 kHz | 10 | 20.0 | 39.2 | 54.15 | 54.16 | 0.00 | yes |
-| slow_cold | 1 kHz | 100 | 200.0 | 432.4 | 53.30 | 54.16 | -0.85 | yes |
-| slow_cold | 10 kHz | 10 | 20.0 | 157.4 | 42.08 | 42.08 | 0.00 | yes |
-| slow_cold | 10 kHz | 100 | 200.0 | 1575.9 | 42.07 | 42.08 | -0.01 | yes |
-| slow_cold | 100 kHz | 10 | 20.0 | 1486.8 | 22.57 | 22.58 | 0.00 | yes |
-| slow_cold | 100 kHz | 100 | 200.0 | 15041.5 | 22.47 | 22.58 | -0.10 | yes |
-| slow_cold | 1 MHz | 10 | 20.0 | 11917.8 | 4.50 | 4.53 | -0.03 | yes |
-| slow_cold | 1 MHz | 100 | 200.1 | 158146.9 | 2.04 | 4.53 | -2.49 | yes |
-| fast_hot | 1 kHz | 10 | 20.0 | 29.6 | 56.58 | 56.59 | 0.00 | yes |
-| fast_hot | 1 kHz | 100 | 200.0 | 296.3 | 56.58 | 56.59 | 0.00 | yes |
-| fast_hot | 10 kHz | 10 | 20.0 | 102.5 | 45.80 | 45.80 | 0.00 | yes |
-| fast_hot | 10 kHz | 100 | 200.0 | 1025.2 | 45.80 | 45.80 | 0.00 | yes |
-| fast_hot | 100 kHz | 10 | 20.0 | 897.7 | 26.96 | 26.96 | 0.00 | yes |
-| fast_hot | 100 kHz | 100 | 200.0 | 8982.4 | 26.95 | 26.96 | -0.01 | yes |
-| fast_hot | 1 MHz | 10 | 20.0 | 8190.7 | 7.76 | 7.76 | 0.00 | yes |
-| fast_hot | 1 MHz | 100 | 200.0 | 84746.9 | 7.46 | 7.76 | -0.30 | yes |
-| sf_cold | 1 kHz | 10 | 20.0 | 33.4 | 55.55 | 55.55 | 0.00 | yes |
-| sf_cold | 1 kHz | 100 | 200.0 | 444.6 | 53.06 | 55.55 | -2.49 | yes |
-| sf_cold | 10 kHz | 10 | 20.0 | 152.5 | 42.35 | 42.35 | 0.00 | yes |
-| sf_cold | 10 kHz | 100 | 200.0 | 1526.9 | 42.34 | 42.35 | -0.01 | yes |
-| sf_cold | 100 kHz | 10 | 20.0 | 1469.7 | 22.68 | 22.68 | 0.00 | yes |
-| sf_cold | 100 kHz | 100 | 200.0 | 14873.4 | 22.57 | 22.68 | -0.11 | yes |
-| sf_cold | 1 MHz | 10 | 20.0 | 11740.2 | 4.63 | 4.66 | -0.04 | yes |
-| sf_cold | 1 MHz | 100 | 200.1 | 156288.2 | 2.14 | 4.66 | -2.52 | yes |
-| fs_hot | 1 kHz | 10 | 20.0 | 31.1 | 56.15 | 56.15 | 0.00 | yes |
-| fs_hot | 1 kHz | 100 | 200.0 | 311.4 | 56.15 | 56.15 | 0.00 | yes |
-| fs_hot | 10 kHz | 10 | 20.0 | 103.5 | 45.72 | 45.72 | 0.00 | yes |
-| fs_hot | 10 kHz | 100 | 200.0 | 1035.1 | 45.72 | 45.72 | 0.00 | yes |
-| fs_hot | 100 kHz | 10 | 20.0 | 894.2 | 26.99 | 26.99 | 0.00 | yes |
-| fs_hot | 100 kHz | 100 | 200.0 | 8946.8 | 26.99 | 26.99 | -0.01 | yes |
-| fs_hot | 1 MHz | 10 | 20.0 | 8166.1 | 7.78 | 7.79 | 0.00 | yes |
-| fs_hot | 1 MHz | 100 | 200.0 | 84284.8 | 7.51 | 7.79 | -0.28 | yes |
+| tt | 1 kHz | 10 | 20.0 | 35.0 | 55.14 | 55.14 | 0.00 | yes |
+| tt | 1 kHz | 100 | 200.0 | 349.9 | 55.14 | 55.14 | 0.00 | yes |
+| tt | 10 kHz | 10 | 20.0 | 129.8 | 43.76 | 43.76 | 0.00 | yes |
+| tt | 10 kHz | 100 | 200.0 | 1297.7 | 43.76 | 43.76 | 0.00 | yes |
+| tt | 100 kHz | 10 | 20.0 | 1192.3 | 24.49 | 24.49 | 0.00 | yes |
+| tt | 100 kHz | 100 | 200.0 | 11974.3 | 24.46 | 24.49 | -0.04 | yes |
+| tt | 1 MHz | 10 | 20.0 | 10248.0 | 5.81 | 5.83 | -0.02 | yes |
+| tt | 1 MHz | 100 | 200.1 | 124790.2 | 4.10 | 5.83 | -1.73 | yes |
+| slow_cold | 1 kHz | 10 | 20.0 | 39.8 | 54.02 | 54.02 | 0.00 | yes |
+| slow_cold | 1 kHz | 100 | 200.0 | 436.6 | 53.22 | 54.02 | -0.80 | yes |
+| slow_cold | 10 kHz | 10 | 20.0 | 165.1 | 41.66 | 41.66 | 0.00 | yes |
+| slow_cold | 10 kHz | 100 | 200.0 | 1652.9 | 41.66 | 41.66 | -0.01 | yes |
+| slow_cold | 100 kHz | 10 | 20.0 | 1565.8 | 22.13 | 22.13 | 0.00 | yes |
+| slow_cold | 100 kHz | 100 | 200.0 | 15860.1 | 22.01 | 22.13 | -0.11 | yes |
+| slow_cold | 1 MHz | 10 | 20.0 | 12302.9 | 4.22 | 4.26 | -0.04 | yes |
+| slow_cold | 1 MHz | 100 | 200.1 | 161744.0 | 1.85 | 4.26 | -2.41 | yes |
+| fast_hot | 1 kHz | 10 | 20.0 | 30.0 | 56.46 | 56.46 | 0.00 | yes |
+| fast_hot | 1 kHz | 100 | 200.0 | 300.5 | 56.46 | 56.46 | 0.00 | yes |
+| fast_hot | 10 kHz | 10 | 20.0 | 106.9 | 45.44 | 45.44 | 0.00 | yes |
+| fast_hot | 10 kHz | 100 | 200.0 | 1069.4 | 45.44 | 45.44 | 0.00 | yes |
+| fast_hot | 100 kHz | 10 | 20.0 | 945.2 | 26.51 | 26.51 | 0.00 | yes |
+| fast_hot | 100 kHz | 100 | 200.0 | 9457.4 | 26.50 | 26.51 | -0.01 | yes |
+| fast_hot | 1 MHz | 10 | 20.0 | 8542.6 | 7.39 | 7.39 | 0.00 | yes |
+| fast_hot | 1 MHz | 100 | 200.0 | 88572.1 | 7.08 | 7.39 | -0.32 | yes |
+| sf_cold | 1 kHz | 10 | 20.0 | 34.2 | 55.35 | 55.35 | 0.00 | yes |
+| sf_cold | 1 kHz | 100 | 200.0 | 447.8 | 53.00 | 55.35 | -2.35 | yes |
+| sf_cold | 10 kHz | 10 | 20.0 | 160.4 | 41.91 | 41.92 | 0.00 | yes |
+| sf_cold | 10 kHz | 100 | 200.0 | 1605.7 | 41.91 | 41.92 | -0.01 | yes |
+| sf_cold | 100 kHz | 10 | 20.0 | 1549.0 | 22.22 | 22.22 | 0.00 | yes |
+| sf_cold | 100 kHz | 100 | 200.0 | 15696.6 | 22.10 | 22.22 | -0.12 | yes |
+| sf_cold | 1 MHz | 10 | 20.0 | 12125.1 | 4.35 | 4.39 | -0.04 | yes |
+| sf_cold | 1 MHz | 100 | 200.1 | 159914.7 | 1.95 | 4.39 | -2.44 | yes |
+| fs_hot | 1 kHz | 10 | 20.0 | 31.5 | 56.05 | 56.05 | 0.00 | yes |
+| fs_hot | 1 kHz | 100 | 200.0 | 315.3 | 56.05 | 56.05 | 0.00 | yes |
+| fs_hot | 10 kHz | 10 | 20.0 | 107.9 | 45.36 | 45.36 | 0.00 | yes |
+| fs_hot | 10 kHz | 100 | 200.0 | 1078.6 | 45.36 | 45.36 | 0.00 | yes |
+| fs_hot | 100 kHz | 10 | 20.0 | 941.4 | 26.54 | 26.55 | 0.00 | yes |
+| fs_hot | 100 kHz | 100 | 200.0 | 9419.1 | 26.54 | 26.55 | -0.01 | yes |
+| fs_hot | 1 MHz | 10 | 20.0 | 8517.4 | 7.42 | 7.42 | 0.00 | yes |
+| fs_hot | 1 MHz | 100 | 200.0 | 88081.0 | 7.12 | 7.42 | -0.29 | yes |
 
 ![Model ripple rejection against frequency at every corner, both amplitudes](model_sweeps_ripple.png)
 
@@ -111,11 +111,11 @@ A pulse's deviation is the largest output move from the level before the train, 
 
 | Corner | 1 ns pulse (mV) | 10 ns pulse (mV) | 100 ns pulse (mV) | Train drift (uV) | Largest step (mV) | Worst move, 120 mV | Settled error (mV) | Settled error, 15 mV | End shift (uV) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 10.08 | 30.24 | 30.24 | 0.01 | 39.81 | within | 1.048 | within | 0.44 |
-| slow_cold | 9.03 | 26.81 | 26.81 | 0.01 | 42.87 | within | 1.875 | within | 0.36 |
-| fast_hot | 11.38 | 34.27 | 34.27 | 0.01 | 37.36 | within | -1.133 | within | 0.51 |
-| sf_cold | 9.05 | 27.07 | 27.07 | 0.01 | 44.17 | within | 2.294 | within | 0.39 |
-| fs_hot | 11.41 | 35.27 | 35.27 | 0.01 | 37.29 | within | -2.563 | within | 0.49 |
+| tt | 10.10 | 30.18 | 30.18 | 0.01 | 41.82 | within | 1.048 | within | 0.44 |
+| slow_cold | 9.05 | 26.80 | 26.80 | 0.01 | 44.93 | within | 1.875 | within | 0.36 |
+| fast_hot | 11.42 | 34.38 | 34.38 | 0.01 | 39.38 | within | -1.131 | within | 0.51 |
+| sf_cold | 9.06 | 27.11 | 27.11 | 0.01 | 46.32 | within | 2.294 | within | 0.39 |
+| fs_hot | 11.44 | 35.26 | 35.26 | 0.01 | 39.34 | within | -2.561 | within | 0.49 |
 
 ![Model load train at tt, load current and output](model_sweeps_load_train.png)
 

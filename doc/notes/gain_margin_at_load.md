@@ -31,3 +31,5 @@ The gain margin is the smallest of -gain where the phase passes -180 degrees or 
 | fs_hot | 10.84 dB | 11.05 dB | 11.81 dB | 55.1 deg, 0 mA, 20 pF |
 
 Light loads keep 6 dB but dip under 10 dB, since below about 0.1 mA Md is still nearly off while the pass device's gm has grown. With `--at iload=I --at cload=0` the worst case is 9.50 dB at fast_hot and 50 uA (9.55 dB at 80 uA, 9.99 dB at 140 uA), 9.56 dB at tt and 9.85 dB at fs_hot; at 50 uA with 20 pF it is 10.29 dB or more. At 0.2, 0.5 and 2 mA it is 10.16 dB or more at every corner. Over ten mismatch samples at no load with 20 pF, it is 11.85 dB or more at slow_cold and 11.40 dB or more at fs_hot. PSRR, noise and the model's PSRR do not move. The load step grows from 50.8 mV to 55.9 mV at slow_cold, since the zero no longer lifts the loop gain at load.
+
+Cc and the fixed Rz have since grown to 11.6 pF and 7 kOhm for the phase margin at -40 C with low passives, which lowers the gain margin at no load to 9.0 dB worst over the five corners in the sign-off run (note "Phase margin at -40 C with low passives").
