@@ -71,8 +71,8 @@ Continuous mode (chop low), where every locked row is judged:
 | amplifier load gm over pair gm, noise-weighted | under 0.333 | 0.265 | slow_cold | met |
 | bias start-up on a 10 us ramp | at most 20 us | 8.8 us | sf_cold | met |
 | output start-up on a 10 us ramp | at most 2000 us | 743 us | sf_cold | met |
-| start-up overshoot | at most 120 mV | 0.001 mV | fast_hot | met |
-| start-up overshoot with the filter already charged (own row) | at most 120 mV | 0.001 mV | fast_hot | met |
+| start-up overshoot, 10 us vin ramp | at most 120 mV | 0.001 mV | fast_hot | met |
+| start-up overshoot with the filter already charged, 10 us vin ramp (own row) | at most 120 mV | 0.001 mV | fast_hot | met |
 | ringing from 10 us after the clamp's release, 1 us windows (own rows, also precharged) | at most 2 mV | 0.006 mV | fast_hot | met |
 | regulation at 0 and 5 mA | at most 15 mV | 2.5 mV | sf_cold | met (1.3 mV at tt) |
 | noise integrator against kT/C | within 5 % | -0.006 % | every corner | met |
@@ -87,11 +87,13 @@ Chopped mode (chop high, chop_clk at 610 kHz). ngspice has no periodic noise ana
 | integrated output noise, 5 mA (estimate, own row) | at most 30 uVrms | 12.5 uVrms | tt only | met |
 | phase margin at 0, 1, 5 mA (own row) | at least 45 deg | 59.6 deg | tt, 0 mA | met |
 | gain margin at 0, 1, 5 mA (own row) | at least 6 dB | 9.45 dB | tt, 0 mA | met |
-| output less vref, 5 mA, clock running (own row) | within 15 mV | 1.27 mV | tt only | met |
+| output less vref, 5 mA, clock running, read 115 us to 148 us after chop rises (own row) | within 15 mV | -1.26 mV | tt only | met |
 | ripple at vout, 20 periods less the trend (own row) | at most 20 uV | 52.4 uV | tt only | missed, in signoff/pending |
-| shift from the switches' charge injection (own row) | at most 1 mV | 1.05 mV | tt only | missed, in signoff/pending |
+| shift from the switches' charge injection, read as above (own row) | at most 1 mV | 1.05 mV | tt only | missed, in signoff/pending |
 | quiescent current, no load, clock running | at most 150 uA | 146.3 uA | tt | met |
 | vout excursion when chop toggles and the clock stops and restarts, 5 mA (own row) | at most 120 mV | 7.3 mV | tt only | met |
+
+The output error and the injection shift are read before the reference filter has settled from chop's rise, and as it settles vout moves further below vref and the shift grows.
 
 The two model rows come from the Verilog-A model in the same run: the command bench model_psrr simulates the four blocks of the continuous regulator alone at each corner, fits the model's parameters to them and runs the model beside the transistor psrr deck, where ldo_chop rests. The model covers the continuous mode only. The planted fault fourfold_compensation_capacitor (Cc placed as four units) fails both psrr and the model's own row, so the model follows the blocks. The run ends SIGNOFF OPEN: its two failing rows, the chopped mode's ripple and injection shift, are listed in signoff/pending with their causes.
 

@@ -92,7 +92,7 @@ Accuracy figures are the 3-sigma bounds of 40 mismatch samples at each corner; t
 @row quiescent_current | input current | no load, bleed included | extracted, run E
 @row output_startup | start-up time to within 15 mV | 10 us vin ramp, vref ramping | extracted, run E
 @row startup_overshoot | start-up overshoot | 10 us vin ramp, vref ramping | extracted, run E
-@row startup_overshoot_precharged | start-up overshoot | vref up before vin | extracted, run E
+@row startup_overshoot_precharged | start-up overshoot | 10 us vin ramp, vref up before vin | extracted, run E
 @row bias_startup | bias start-up time | 10 us vin ramp | extracted, run E
 @row ea_flicker_corner | amplifier 1/f corner | amplifier alone, gate held at its 5 mA level | extracted, run E
 @row ea_gm_ratio | amplifier load gm over pair gm | noise-weighted | extracted, run E
@@ -107,11 +107,13 @@ With chop high and chop_clk running, ldo_chop runs beside the amplifier. Its row
 @row chopped_output_noise | integrated output noise, chopped | 100 Hz to 100 kHz, 5 mA, estimate | extracted core, run E
 @row chopped_phase_margin iload=0.0 | phase margin, chopped | no load, choppers held | extracted core, run E
 @row chopped_gain_margin iload=0.0 | gain margin, chopped | no load, choppers held | extracted core, run E
-@row chopped_output_error | output less vref, chopped | 5 mA, clock running, no mismatch | extracted core, run E
+@row chopped_output_error | vref less output, chopped | 5 mA, clock running, read 115 us to 148 us after chop rises, no mismatch | extracted core, run E
 @row chopped_ripple | ripple at vout | 5 mA, 610 kHz clock, 20 periods less the trend | extracted core, run E
-@row chopped_injection_shift | shift from charge injection | 5 mA, clocked against held phases | extracted core, run E
+@row chopped_injection_shift | shift from charge injection | 5 mA, clocked against held phases, read 115 us to 148 us after chop rises | extracted core, run E
 @row chopped_quiescent_current | input current, chopped | no load, clock running, bleed included | extracted core, run E
 @row chopped_mode_change | vout excursion at a mode change | chop toggled, clock stopped and restarted, 5 mA | extracted core, run E
+
+Both the output error, with vout below vref, and the injection shift are read before the reference filter has settled from chop's rise (its time constant is about 130 us). As it settles, vout moves further below vref and the shift grows.
 
 The long sweeps on the model (PSRR and noise from 10 Hz to 10 MHz, vin ripple in the time domain, load-step trains) are in the guide Model sweeps, with their own runs.
 
@@ -119,7 +121,7 @@ The long sweeps on the model (PSRR and noise from 10 Hz to 10 MHz, vin ripple in
 
 All at tt with the core extracted, from `make curves`, which runs the benches through `signoff sim` and draws them with scripts/plot_curves.tcl; each plot names its run below it.
 
-- The supply rejection falls from 70 dB at 100 Hz to 43.5 dB at 10 kHz and is gone above the loop's crossover, near 2 MHz. Near 10 MHz vout carries about 3.5 times the ripple on vin (-11 dB), so keep the supply clean there.
+- The supply rejection falls from 70 dB at 100 Hz to 43.5 dB at 10 kHz and is gone above the loop's crossover, near 2 MHz. Near 10 MHz the rejection is about -2 dB, so vout carries about 1.3 times the ripple on vin, and its lowest point is about -3 dB near 5 MHz. Keep the supply clean there.
 - Below the filter's pole, about 1.2 kHz, the output noise density is the filter resistor's, about 0.2 uV/sqrt(Hz); above it the density falls to the amplifier's white level, about 25 nV/sqrt(Hz), with its 1/f noise between.
 - The loop gain crosses 0 dB near 1.6 MHz at every load. The nulling resistance follows the load, so above the crossover the gain keeps falling and is 9 dB (no load) to 12 dB (5 mA) below 0 dB where the phase passes -180 degrees; the key gives both margins.
 - At start-up, vout stays at 0 V until the start-up clamp lets go, about 0.2 ms after vin, then follows the filtered reference and settles within 15 mV by 0.61 ms at tt.
@@ -141,7 +143,7 @@ Layouts of the drawn cells, from `make layout-pictures`:
 - **vsense.** Tie vsense to vout at the load, with its own wire, so the loop regulates where the current is drawn. Left open, a pull-up of about 0.2 uA on vsense turns the pass device off: in the case dr9_vsense_open of `make crossings` (schematic) vout is under 0.1 mV at 1 ms, after a peak of up to 352 mV during the input ramp, before the bias runs.
 - **Load capacitance.** vout carries 100 pF on chip. You may add up to 20 pF at the load: the phase margin and the load step above are also signed off with 20 pF. The phase margin with 20 pF is least at no load, -40 C and low passives, a crossing that the five corners do not reach: 46.7 degrees at sf and 1.6 V, and the gain margin over those crossings is 8.3 dB or more (extracted, `signoff run signoff/bohea_rail_low_passives.toml`). Do not add a large capacitor outside: the loop is compensated for its own output capacitance.
 - **Reference.** Drive vref from a 1.2 V source of at most 10 kOhm. The filter's 2 MOhm sets a time constant of about 130 us, so vout follows a step of vref slowly; start-up takes up to 0.75 ms.
-- **Supply.** The input current at no load is mostly the bleed, 98 uA at tt; the bias and the amplifier draw about 26 uA, and ldo_chop about 22 uA more while the chopped mode runs. The table above gives both modes' figures.
+- **Supply.** The input current at no load is mostly the bleed, 98 uA at tt; the bias and the amplifier draw about 26 uA, and ldo_chop about 22 uA more while the chopped mode runs. The table above gives both modes' figures. The start-up rows hold for the 10 us vin ramp: a slower vin ramp with vref already up fails at the cold corners as the input dip does (vin_dip below), so vout follows vin above 1.2 V until the amplifier has headroom.
 - **Chopped mode.** Drive chop and chop_clk from 1.8 V logic. chop_clk may start and stop at any time: ldo_chop returns to rest within 4 us to 10 us of the last clock edge, and starts again on the next edges, so you never get the chopped mode without its clock. Tie both low if you do not use the chopped mode; the regulator is then exactly the continuous one.
 
 ## Unmet and open items
