@@ -16,14 +16,14 @@ carries it at Vsg about 0.55 V, well below the gate's ceiling.} 250 -330 0 0 0.2
 T {Co, 55 x (30 x 30 um) MIM, about 100 pF} 800 -330 0 0 0.2 0.2 {}
 T {Cc, 76 x 76 um MIM, about 11.6 pF, in series with Rz: 46.7 deg
 at no load with 20 pF at -40 C and low passives, where the MIM runs
-low and the gate's 8 pF does not. Larger costs PSRR at slow_cold and
-raises the vin dip's overshoot at ff with high passives.} 1350 -680 0 0 0.2 0.2 {}
+low and the pass gate's capacitance does not. Larger costs PSRR at
+slow_cold and raises the vin dip's overshoot at ff, high passives.} 1350 -680 0 0 0.2 0.2 {}
 T {Rz, res_high_po 0.69 x 13 um, about 7 kOhm at tt:
 the zero at no load, where Mt is off. Longer buys
 phase but lowers the gain margin at no load.} 1350 -330 0 0 0.2 0.2 {}
 T {Zero that follows the load} 1700 -900 0 0 0.3 0.3 {}
 T {Mt, 200/0.3 in 20 fingers, in triode across Rz at zero Vds; gate from Md.
-With Rz: about 0.75 kOhm at 1 mA and 0.28 kOhm at 5 mA (tt), 6.6 kOhm
+With Rz: about 0.76 kOhm at 1 mA and 0.28 kOhm at 5 mA (tt), 6.6 kOhm
 at no load, so the zero follows the output pole over load.
 Body at vout, in one well with Md. No Cz: Rz is low at 5 mA, so the
 resonance it damped is gone, and no load gains about 2 dB of margin.} 1950 -330 0 0 0.2 0.2 {}
