@@ -1,6 +1,6 @@
 # Crossings of the ranges
 
-`make crossings` runs each block's shortest bench once at the crossings of the specification's ranges, outside CI, on the schematic netlists of the folded amplifier. The corners are those of `tests/cases/crossings.toml`. In the kit's models sf is the slow pfet with the fast nfet, and fs the reverse. Accuracy here is one nominal sample, without mismatch. Every figure below comes from one `make crossings` run of the schematic, with ldo_chop resting in the regulator.
+`make crossings` runs each block's shortest bench once at the crossings of the specification's ranges, outside CI, on the schematic netlists of the folded amplifier. The corners are those of `tests/cases/crossings.toml`. In the kit's models sf is the slow pfet with the fast nfet, and fs the reverse. Accuracy here is one nominal sample, without mismatch. Every figure below comes from one `make crossings` run of the schematic, with ldo_chop in the regulator.
 
 | corner | process | vin | temperature | passives |
 |---|---|---|---|---|
